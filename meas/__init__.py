@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """A measurement that could not be made from its input."""

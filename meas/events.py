@@ -1,0 +1,59 @@
+import numpy as np
+
+from meas import MeasureError
+from meas.waveform import crossings
+
+
+def decode(t, clk, valid, addr_bits, level):
+    """(time, address) at each rising clock edge where valid is high; address bits MSB first."""
+    if len(addr_bits) != 4:
+        raise MeasureError(f"{len(addr_bits)} address bits, expected 4")
+    t = np.asarray(t, dtype=float)
+    edges = crossings(t, clk, level, "rise")
+    if edges.size < 2:
+        raise MeasureError("fewer than two clock edges")
+    sampled_valid = np.interp(edges, t, valid) > level
+    bits = [np.interp(edges, t, bit) > level for bit in addr_bits]
+    result = []
+    for index in np.nonzero(sampled_valid)[0]:
+        address = 0
+        for bit in bits:
+            address = (address << 1) | int(bit[index])
+        result.append((float(edges[index]), address))
+    return result
+
+
+def report_counts(addresses, size=16):
+    counts = [0] * size
+    for address in addresses:
+        if not 0 <= address < size:
+            raise MeasureError(f"address {address} outside 0..{size - 1}")
+        counts[address] += 1
+    return counts
+
+
+def function_errors(addresses, lit, min_reports=2):
+    """Lit addresses reported fewer than min_reports times plus reports of unlit addresses."""
+    counts = report_counts(addresses)
+    lit = set(lit)
+    missing = sum(1 for address in lit if counts[address] < min_reports)
+    phantom = sum(count for address, count in enumerate(counts) if address not in lit)
+    return missing + phantom
+
+
+def scan_errors(events, reset_times):
+    """Reports not from the pixel that reset last before them, plus pixels that reset unreported."""
+    if not reset_times:
+        raise MeasureError("no pixel reset")
+    latest = sorted((float(time), address) for address, times in reset_times.items() for time in times)
+    reset_at = np.array([time for time, _ in latest])
+    errors = 0
+    reported = set()
+    for time, address in events:
+        index = np.searchsorted(reset_at, time) - 1
+        if index < 0 or latest[index][1] != address:
+            errors += 1
+        else:
+            reported.add(address)
+    errors += sum(1 for address, times in reset_times.items() if len(times) and address not in reported)
+    return errors

@@ -1,0 +1,187 @@
+import numpy as np
+import pytest
+
+from meas import MeasureError, events, pixel, waveform
+
+# SYNTHETIC PIXEL
+
+PERIOD = 10e-6
+WIDTH = 400e-9
+DELAY = 200e-9
+VTH = 0.25
+
+
+def sawtooth(periods=5, step=1e-9, period=PERIOD):
+    """pd crosses VTH DELAY before each period ends; the request is low for WIDTH from there."""
+    t = np.arange(0.0, periods * period, step)
+    phase = np.mod(t, period)
+    pd = VTH * phase / (period - DELAY)
+    req = np.where((phase < WIDTH) & (t >= period), 0.0, 1.8)
+    return t, pd, req
+
+
+def test_crossings_interpolate_and_keep_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    assert waveform.crossings(t, v, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert waveform.crossings(t, v, 0.25, "fall") == pytest.approx([1.75])
+
+
+def test_crossings_refuse_bad_edge_and_short_input():
+    with pytest.raises(MeasureError):
+        waveform.crossings([0, 1], [0, 1], 0.5, "up")
+    with pytest.raises(MeasureError):
+        waveform.crossings([0], [0], 0.5, "rise")
+
+
+def test_rate_of_known_sawtooth():
+    t, _, req = sawtooth()
+    falls = waveform.crossings(t, req, 0.9, "fall")
+    assert pixel.interval_rate(falls, "all") == pytest.approx(1 / PERIOD, rel=1e-3)
+    assert pixel.interval_rate(falls, "first") == pytest.approx(1 / PERIOD, rel=1e-3)
+
+
+def test_first_interval_differs_from_mean():
+    edges = [1e-6, 11e-6, 16e-6, 21e-6]
+    assert pixel.interval_rate(edges, "first") == pytest.approx(1e5)
+    assert pixel.interval_rate(edges, "all") == pytest.approx(3 / 20e-6)
+    assert pixel.interval_rate(edges[::-1], "first") == pytest.approx(1e5)
+
+
+def test_rate_needs_two_intervals():
+    with pytest.raises(MeasureError):
+        pixel.interval_rate([1e-6, 11e-6], "all")
+    with pytest.raises(MeasureError):
+        pixel.interval_rate([], "first")
+    with pytest.raises(MeasureError):
+        pixel.interval_rate([1e-6, 2e-6, 3e-6], "median")
+
+
+def test_delay_of_known_sawtooth():
+    t, pd, req = sawtooth()
+    result = pixel.delays(t, pd, req, VTH, 0.9)
+    assert max(result) == pytest.approx(DELAY, abs=5e-9)
+
+
+def test_delay_is_from_rise_of_pd_to_fall_of_request():
+    t, pd, req = sawtooth()
+    assert max(pixel.delays(t, pd, req, 0.1, 0.9)) > DELAY * 1.5
+    with pytest.raises(MeasureError):
+        pixel.delays(t, pd, np.full_like(t, 1.8), VTH * 0.999, 0.9)
+
+
+def test_low_width_of_known_pulses():
+    t, _, req = sawtooth()
+    widths = pixel.low_widths(t, req, 0.9)
+    assert len(widths) == 4
+    assert min(widths) == pytest.approx(WIDTH, abs=2e-9)
+    assert max(widths) == pytest.approx(WIDTH, abs=2e-9)
+
+
+def test_low_width_is_not_the_high_time():
+    t = np.linspace(0, 10, 1001)
+    v = np.where((t > 2) & (t < 3), 0.0, 1.0) * np.where((t > 6) & (t < 9), 0.0, 1.0)
+    assert pixel.low_widths(t, v, 0.5) == pytest.approx([1.0, 3.0], abs=0.02)
+    assert pixel.low_widths(t, 1 - v, 0.5) == pytest.approx([3.0], abs=0.02)
+
+
+def test_low_width_needs_a_complete_pulse():
+    t = np.linspace(0, 10, 101)
+    with pytest.raises(MeasureError):
+        pixel.low_widths(t, np.where(t > 5, 0.0, 1.0), 0.5)
+
+
+def test_reset_levels_read_pd_after_the_gate_falls():
+    t = np.linspace(0, 10e-6, 10001)
+    gate = np.where(((t > 1e-6) & (t < 2e-6)) | ((t > 5e-6) & (t < 6e-6)), 3.3, 0.0)
+    pd = np.where(t < 4e-6, -0.012, -0.004)
+    levels = pixel.reset_levels(t, pd, gate, 1.0, 100e-9)
+    assert levels == pytest.approx([-0.012, -0.004], abs=1e-6)
+    assert min(levels) == pytest.approx(-0.012, abs=1e-6)
+    assert min(levels[::-1]) == pytest.approx(-0.012, abs=1e-6)
+    with pytest.raises(MeasureError):
+        pixel.reset_levels(t, pd, np.zeros_like(t), 1.0, 100e-9)
+
+
+# READOUT EVENTS
+
+def clocked(addresses, period=100e-9, step=5e-9):
+    """A clock with valid and address bits that change at the falling edge."""
+    cycles = len(addresses)
+    t = np.arange(0.0, cycles * period, step)
+    index = np.minimum((t / period).astype(int), cycles - 1)
+    clk = np.where(np.mod(t, period) < period / 2, 0.0, 1.8)
+    valid = np.array([0.0 if addresses[i] is None else 1.8 for i in index])
+    bits = []
+    for bit in (3, 2, 1, 0):
+        bits.append(np.array([0.0 if addresses[i] is None else 1.8 * ((addresses[i] >> bit) & 1) for i in index]))
+    return t, clk, valid, bits
+
+
+def test_decode_reads_msb_first():
+    t, clk, valid, bits = clocked([None, 5, None, 10, 9, None])
+    found = [address for _, address in events.decode(t, clk, valid, bits, 0.9)]
+    assert found == [5, 10, 9]
+    found = [address for _, address in events.decode(t, clk, valid, bits[::-1], 0.9)]
+    assert found == [10, 5, 9]
+
+
+def test_decode_needs_four_bits_and_a_clock():
+    t, clk, valid, bits = clocked([None, 5, None])
+    with pytest.raises(MeasureError):
+        events.decode(t, clk, valid, bits[:3], 0.9)
+    with pytest.raises(MeasureError):
+        events.decode(t, np.zeros_like(t), valid, bits, 0.9)
+
+
+def test_function_errors_count_missing_and_phantom():
+    lit = [5, 6, 9, 10]
+    assert events.function_errors([5, 6, 9, 10, 5, 6, 9, 10], lit) == 0
+    assert events.function_errors([5, 6, 9, 10, 5, 6, 9], lit) == 1
+    assert events.function_errors([5, 6, 9, 10, 5, 6, 9, 10, 0, 0], lit) == 2
+    assert events.function_errors([], lit) == 4
+    with pytest.raises(MeasureError):
+        events.function_errors([16], lit)
+
+
+def test_scan_errors_match_the_last_reset():
+    resets = {5: [1e-6], 6: [2e-6], 9: [3e-6]}
+    good = [(1.3e-6, 5), (2.3e-6, 6), (3.3e-6, 9)]
+    assert events.scan_errors(good, resets) == 0
+    swapped = [(1.3e-6, 5), (2.3e-6, 9), (3.3e-6, 6)]
+    assert events.scan_errors(swapped, resets) == 4
+    assert events.scan_errors(good[:2], resets) == 1
+    assert events.scan_errors([(0.5e-6, 5)] + good, resets) == 1
+    with pytest.raises(MeasureError):
+        events.scan_errors(good, {})
+
+
+# WRDATA FILES
+
+def test_load_reads_named_columns(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(pd) v(req)\n 0.0 0.0 1.8\n 1e-9 0.01 1.7\n")
+    data = waveform.load(path)
+    assert data["v(pd)"] == pytest.approx([0.0, 0.01])
+    assert data["v(req)"] == pytest.approx([1.8, 1.7])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(pd)\n 0.0 0.0\n",
+    " time v(pd)\n 0.0 0.0\n 1e-9\n",
+    " time v(pd)\n 0.0 0.0\n 1e-9 abc\n",
+    " time v(pd)\n 0.0 0.0\n 1e-9 nan\n",
+    " v(a) v(pd)\n 0.0 0.0\n 1e-9 1\n",
+    " time v(pd)\n 1e-9 0.0\n 0.0 1\n",
+])
+def test_load_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        waveform.load(path)
+
+
+def test_load_refuses_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        waveform.load(tmp_path / "absent.dat")
