@@ -1,0 +1,48 @@
+.subckt bias vbp vbn_s vbp_s vbn_w vbp_pu vdd vss
+
+* CORE
+xcore_p1 vnc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long for mirror accuracy
+xcore_p2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xcore_p1
+xcore_n1 vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit of K, weak inversion at 86 nA
+* K of 8, as eight separate units
+xcore_n2a vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcore_n2b vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcore_n2c vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcore_n2d vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcore_n2e vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcore_n2f vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcore_n2g vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcore_n2h vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* n UT ln(K) across about 0.8 Mohm
+xres1 vr r1 vss sky130_fd_pr__res_high_po_0p35 l=200
+xres2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=200
+xres3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=200
+xres4 r3 vss vss sky130_fd_pr__res_high_po_0p35 l=200
+
+* START-UP
+* start is low after power-up, so xstart_inject feeds vnc until the core pulls vpc down
+* and xstart_charge lifts start to vdd, which leaves the start-up drawing no current.
+xstart_inject vnc start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak kick
+xstart_charge start vpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; a tenth of the core current
+xstart_hold start vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds start low through a 1 ms ramp
+
+* REFERENCE BRANCHES
+* Each line ends in a diode of the same width and length as the devices that mirror it,
+* because narrow sky130 devices are binned apart and a W ratio would not hold.
+xref_vbp_n vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core unit, 86 nA
+xref_vbp_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the OTA tail
+
+xref_vbn_s_p vbn_s vpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core unit, 86 nA
+xref_vbn_s_n vbn_s vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the starved pull-downs
+
+xref_vbp_s_n vbp_s vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, 43 nA
+xref_vbp_s_p1 vbp_s vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units, 11 nA/um
+xref_vbp_s_p2 vbp_s vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units, 11 nA/um
+
+xref_vbn_w_p vbn_w vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, 43 nA
+xref_vbn_w_n1 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two ramp units, 9 nA/um
+xref_vbn_w_n2 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two ramp units, 9 nA/um
+
+xref_vbp_pu_n vbp_pu vnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core unit, 86 nA
+xref_vbp_pu_p vbp_pu vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; as one pull-up unit
+.ends bias
