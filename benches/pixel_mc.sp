@@ -1,0 +1,21 @@
+pucsunspike pixel rate under mismatch at 1 nA and 10 pA
+
+.param iph=1n
+.include single_pixel.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(row_n)
+
+tran 2n 41u
+wrdata pixel_mc_1n.dat v(vdd) v(row_n)
+
+* Three requests under mismatch at the slowest corner need 3.2 ms at 10 pA.
+alterparam iph=10p
+reset
+tran 200n 3.2m
+wrdata pixel_mc_10p.dat v(vdd) v(row_n)
+.endc
+.end
