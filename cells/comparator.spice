@@ -1,7 +1,7 @@
 .subckt comparator inp inn out vbp vbn_s vbp_s vdd vss
 
 * OTA
-xtail common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 100 nA from vbp
+xtail common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 180 nA from vbp
 xinp mirror inp common common sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 um2 for offset
 xinn ota inn common common sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to xinp
 xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6 um2 for offset
@@ -16,5 +16,5 @@ cota ota vss 0.3f ; estimated wire
 xstarve_p pull_up vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 nA sets the trip
 xinv_p out ota pull_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum load on ota
 xinv_n out ota pull_down vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sinks 20 nA near 0.3 V, little load on ota
-xstarve_n pull_down vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 100 nA, fast fall
+xstarve_n pull_down vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 170 nA, fast fall
 .ends comparator

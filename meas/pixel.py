@@ -60,3 +60,10 @@ def reset_levels(t, pd, gate, level, settle):
     if not ends.size:
         raise MeasureError("no reset gate fall with time to settle")
     return [float(value) for value in np.interp(ends + settle, t, pd)]
+
+
+def request_rate(columns, line, use):
+    """Spike rate in Hz from the falls of a request line through half the supply."""
+    half = 0.5 * columns["v(vdd)"][-1]
+    falls = crossings(columns["time"], columns[line], half, "fall")
+    return interval_rate(falls, use)

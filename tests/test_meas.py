@@ -185,3 +185,13 @@ def test_load_refuses_garbled_files(tmp_path, text):
 def test_load_refuses_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         waveform.load(tmp_path / "absent.dat")
+
+
+def test_request_rate_reads_the_named_line():
+    t, _, req = sawtooth()
+    columns = {"time": t, "v(vdd)": np.full_like(t, 1.8), "v(row_n)": req, "v(col_n)": np.full_like(t, 1.8)}
+    assert pixel.request_rate(columns, "v(row_n)", "all") == pytest.approx(1 / PERIOD, rel=1e-3)
+    with pytest.raises(MeasureError):
+        pixel.request_rate(columns, "v(col_n)", "all")
+    with pytest.raises(KeyError):
+        pixel.request_rate(columns, "v(pd)", "all")
