@@ -50,4 +50,4 @@ The plan was reviewed before any design work by reading and hand calculation, an
    * - The spot run fires only its four lit pixels, so swapped row and column wiring in ``pixel_array`` (addresses 6 and 9 trade places), a reversed row order or one pixel on a wrong column all pass with no error.
      - medium
      - An ``array_scan`` run fires all 16 pixels in turn from staggered starting ``pd`` voltages, and every report that does not match the pixel that has just reset counts as an error.
-     - row array_scan of ``signoff/pucsunspike.toml`` (missed at the slow corner, listed in ``signoff/pending``)
+     - row array_scan of ``signoff/pucsunspike.toml``

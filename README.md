@@ -18,18 +18,18 @@ pucsunspike is a 4 by 4 array of self-resetting spiking pixels for the digital s
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, made by `signoff run signoff/pucsunspike.toml` on this tree (start-up by `signoff sim` of its bench at each corner). The array is not drawn yet, so no figure is extracted.
+All figures are from the schematic with estimated wire loads, made by the `signoff run` inside `.ci/run` on a fresh clone of this tree. The array is not drawn yet, so no figure is extracted.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | spike rate at 1 nA, VTH 0.25 V (kHz) | at least 90 | 112.8 | 110.9 | 113.7 |
 | threshold crossing to request edge (us) | at most 0.5 | 0.29 | 0.35 | 0.21 |
-| request low time (ns) | 250 to 1000 | 450 to 559 over the corners | | |
-| rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | | | 0.869 (worst) |
-| rate per unit current at 1 nA over 100 pA | 0.8 to 1.2 | | | 0.951 (worst) |
-| array supply at 1.8 V, 27 C (uA) | at most 5 | 3.49 | | 4.40 |
+| request low time (ns) | 250 to 1000 | 547 to 552 | 555 to 559 | 450 to 454 |
+| rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | 0.991 | 1.006 | 0.869 |
+| rate per unit current at 1 nA over 100 pA | 0.8 to 1.2 | 0.957 | 0.953 | 0.951 |
+| array supply at 1.8 V, 27 C, by process (uA) | at most 5 | 3.87 | 3.49 | 4.40 |
 | spot run errors, 500 cycles | 0 | 0 | 0 | 0 |
-| scan run errors (every pixel in turn) | 0 | 0 | 2 | 0 |
+| scan run errors (every pixel in turn) | 0 | 0 | 0 | 0 |
 | bias current error after a 1 ms ramp (%) | at most 5 | 0 | 0 | 0 |
 | `pd` after reset (mV) | budget -15 | -45 | -38 | -49 |
 | relative sigma of the 1 nA rate, 30 samples | at most 0.03 | no figure | | |

@@ -39,7 +39,14 @@ Each note gives what failed, its cause, its fix and the run that showed it. Ever
 
 ## 10 pA mismatch samples with too few requests
 
-- Failed: in `pixel_mc`, 4 of 30 samples at tt had only two requests in 2.7 ms, and at slow 34 of 90 runs of `signoff run` failed, several with only one request in 3.2 ms.
+- Failed: in `pixel_mc`, 4 of 30 samples at tt had only two requests in 2.7 ms. With 3.2 ms and the reset nfet at L 0.5 um, 34 of 90 runs of `signoff run` failed, several at slow with only one request. With L 2 um the CI run still loses 7 of 90 runs.
 - Cause: at tt the run was too short for slow samples, so it became 3.2 ms. At slow the cause is not settled. A pixel whose comparator crosses very slowly can hold its reset partly on, sinking the photocurrent. A NOR input from the one-shot, which holds the reset for the whole request, did not cure it (4 of 8 samples with no request at slow) and was taken out again.
 - Fix: none yet. sigma_1n and the 10 pA stretch row stay in signoff/pending.
 - Run: `signoff sim signoff/pucsunspike.toml pixel_mc --corner slow --samples 8`.
+
+## False resets in the scan run
+
+- Failed: `array_scan.address_errors` was 2 at slow.
+- Cause: the post script took every fall of `pd` through one 0.125 V level as a reset. A slowly rising `pd10` was kicked back across that level by a neighbour's reset, which counted as a reset of pixel 10 ahead of the neighbour's report.
+- Fix: a reset is a fall below VTH/4 after a rise above 3/4 VTH, or from a start above 3/4 VTH. The scan then gave 0 at tt, slow and fast in the CI run.
+- Run: `signoff sim` of the `array_scan` bench at the slow corner.
