@@ -25,5 +25,9 @@ check: all test
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/pixel_array.py
+
 clean:
 	rm -rf build

@@ -1,0 +1,838 @@
+"""Draw the pixel array on SKY130 from the cell netlists and write its GDS."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+ARRAY_CELL = "pixel_array"
+PIXEL_CELL = "pixel"
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
+    "lvtn": (125, 44),
+    "capm": (89, 44),
+}
+LABEL_LAYERS = {"met3": [(70, 5), (70, 16)], "met4": [(71, 5), (71, 16)]}
+
+# RULES AND PITCHES (nm)
+# Everything below is a multiple of the 5 nm grid.
+COLUMN = 700          # least spacing of two strap columns
+TRACK = 700           # channel track pitch
+TRACK_WIDTH = 380
+STRAP2_WIDTH = 320    # met2 strap
+STRAP4_WIDTH = 340    # met4 strap
+CONTACT_TO_GATE = 140 # licon centre to gate edge
+DIFF_PAST_CONTACT = 145
+ENDCAP = 130
+GATE_CONTACT = 330    # poly licon centre above the diffusion
+TAP_LOW, TAP_HIGH = -1200, -780
+TAP_CENTRE = -990
+GROUP_GAP = 1500
+SPECIAL_GAP = 600     # more room on both sides of a low-threshold finger
+ROW_TO_CHANNEL = 500  # from the last shape of a row to the channel
+MIM_KEEPOUT = 1400    # unrelated met3 stays this far from a MIM bottom plate
+FINGER_MAX = 2000
+PIXEL_MARGIN = 1000
+COLUMN_LINE_X = 700   # column line inside the pixel
+BUS_PITCH = 1000
+BUS_WIDTH = 500
+
+# PLACEMENT
+# Matched devices: subcircuit, first and second device. Each is drawn as two fingers,
+# interdigitated ABBA between two dummies shorted to the common source.
+MATCHED = [
+    ("comparator", "xinp", "xinn"),
+    ("comparator", "xdiode", "xmirror"),
+]
+ROW_PORT = "row_n"
+COLUMN_PORT = "col_n"
+
+
+def snap(value):
+    return int(5 * round(value / 5.0))
+
+
+def half_up(value):
+    """Half of a length, rounded up to the grid."""
+    return 5 * math.ceil(value / 10.0)
+
+
+# NETLIST
+
+class Subckt:
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+        self.elements = []
+
+
+def parse_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.lower())
+    if not match:
+        raise ValueError(f"can't read the value {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
+
+
+def read_netlist(path, subckts=None):
+    subckts = {} if subckts is None else subckts
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(f"{path}: continuation with nothing before it")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    current = None
+    for line in lines:
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".include":
+            read_netlist(Path(path).parent / tokens[1].strip("\"'"), subckts)
+        elif head == ".subckt":
+            ports = [t for t in tokens[2:] if "=" not in t]
+            current = Subckt(tokens[1], ports)
+            subckts[current.name] = current
+        elif head == ".ends":
+            current = None
+        elif head.startswith("."):
+            continue
+        elif current is None:
+            raise ValueError(f"{path}: element outside a subcircuit: {line}")
+        elif head[0] == "c":
+            continue  # estimated wire loads leave once the layout is extracted
+        elif head[0] == "x":
+            nodes = [t for t in tokens[1:] if "=" not in t]
+            params = dict(t.split("=", 1) for t in tokens[1:] if "=" in t)
+            current.elements.append((tokens[0], nodes[:-1], nodes[-1], params))
+        else:
+            raise ValueError(f"{path}: no layout for the element {tokens[0]}")
+    return subckts
+
+
+class Device:
+    def __init__(self, name, model, nets, width, length, parent, local):
+        self.name = name
+        self.model = model
+        self.drain, self.gate, self.source, self.bulk = nets
+        self.width = width
+        self.length = length
+        self.parent = parent
+        self.local = local
+
+    @property
+    def kind(self):
+        return "p" if "pfet" in self.model else "n"
+
+    @property
+    def thick(self):
+        return "g5v0d10v5" in self.model
+
+    @property
+    def low_vt(self):
+        return "lvt" in self.model
+
+
+class Capacitor:
+    """MIM capacitor between met3 (bottom plate) and capm under met4 (top plate)."""
+
+    kind = "mim"
+    thick = False
+    low_vt = False
+
+    def __init__(self, name, model, nets, width, length):
+        if model != "sky130_fd_pr__cap_mim_m3_1":
+            raise ValueError(f"{name}: no layout for {model}")
+        self.name = name
+        self.model = model
+        self.top, self.bottom = nets
+        self.width = width
+        self.length = length
+        self.parent = self.local = None
+
+
+def flatten(subckts, name, prefix="", netmap=None):
+    cell = subckts[name]
+    netmap = netmap or {p: p for p in cell.ports}
+    devices = []
+
+    def net(node):
+        if node in netmap:
+            return netmap[node]
+        return f"{prefix}{node}"
+
+    for instance, nodes, model, params in cell.elements:
+        if model.startswith("sky130_fd_pr__cap_mim_m3"):
+            devices.append(Capacitor(prefix + instance, model, [net(n) for n in nodes],
+                                     snap(parse_value(params["w"]) * 1000),
+                                     snap(parse_value(params["l"]) * 1000)))
+        elif model.startswith("sky130_fd_pr__"):
+            if "fet" not in model:
+                raise ValueError(f"{instance}: no layout for the device {model}")
+            if "m" in params or "nf" in params:
+                raise ValueError(f"{instance}: draw fingers from w and l alone")
+            width = snap(parse_value(params["w"]) * 1000)
+            length = snap(parse_value(params["l"]) * 1000)
+            devices.append(Device(prefix + instance, model, [net(n) for n in nodes],
+                                  width, length, name, instance))
+        elif model in subckts:
+            child = subckts[model]
+            if len(nodes) != len(child.ports):
+                raise ValueError(f"{instance}: {len(nodes)} nodes for {len(child.ports)} ports")
+            mapping = {port: net(node) for port, node in zip(child.ports, nodes)}
+            devices += flatten(subckts, model, f"{prefix}{instance}_", mapping)
+        else:
+            raise ValueError(f"{instance}: unknown subcircuit {model}")
+    return devices
+
+
+# SHAPES
+
+class Shapes:
+    """Boxes by layer, in nm, with an offset and an optional flip of y."""
+
+    def __init__(self):
+        self.boxes = []
+        self.texts = []
+
+    def add(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"empty {layer} box")
+        self.boxes.append((layer, x0, y0, x1, y1))
+
+    def square(self, layer, x, y, half):
+        self.add(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, x, y, text):
+        self.texts.append((layer, x, y, text))
+
+    def bbox(self, layers=None):
+        chosen = [b for b in self.boxes if layers is None or b[0] in layers]
+        return (min(b[1] for b in chosen), min(b[2] for b in chosen),
+                max(b[3] for b in chosen), max(b[4] for b in chosen))
+
+    def place(self, other, dx=0, dy=0, flip=False):
+        sign = -1 if flip else 1
+        for layer, x0, y0, x1, y1 in other.boxes:
+            self.add(layer, x0 + dx, sign * y0 + dy, x1 + dx, sign * y1 + dy)
+
+    def write(self, layout, cell):
+        for layer, x0, y0, x1, y1 in self.boxes:
+            if layer == "extent":
+                continue
+            for value in (x0, y0, x1, y1):
+                if value % 5:
+                    raise ValueError(f"{layer} box off the 5 nm grid at {value}")
+            index = layout.layer(*LAYERS[layer])
+            cell.shapes(index).insert(db.Box(x0, y0, x1, y1))
+        for layer, x, y, text in self.texts:
+            for purpose in LABEL_LAYERS[layer]:
+                cell.shapes(layout.layer(*purpose)).insert(db.Text(text, db.Trans(x, y)))
+
+
+def spread(low, high, size, pitch):
+    """Centres of as many cuts of size at pitch as fit between low and high, centred."""
+    count = max(1, (high - low - size) // pitch + 1)
+    first = low + (high - low - size - (count - 1) * pitch) // 2 + size // 2
+    first = snap(first) if first % 5 else first
+    return [first + i * pitch for i in range(count)]
+
+
+# DEVICES
+
+class Finger:
+    def __init__(self, device, width, source, gate, drain):
+        self.device = device
+        self.width = width
+        self.length = device.length
+        self.nets = (source, gate, drain)
+        self.kind = device.kind
+        self.thick = device.thick
+        self.low_vt = device.low_vt
+
+    @property
+    def contact(self):
+        return max(COLUMN, half_up(self.length) + CONTACT_TO_GATE)
+
+    @property
+    def half_span(self):
+        return self.contact + DIFF_PAST_CONTACT
+
+
+def draw_finger(finger, x):
+    """One finger with its gate at x, diffusion from y 0 upward, channel side up.
+
+    Returns the shapes and the terminals as (net, x, y) at the via1 of each.
+    """
+    shapes = Shapes()
+    width, length = finger.width, finger.length
+    half = length // 2
+    contact = finger.contact
+    span = finger.half_span
+    shapes.add("diff", x - span, 0, x + span, width)
+
+    terminals = []
+    for side, net in ((-1, finger.nets[0]), (1, finger.nets[2])):
+        cx = x + side * contact
+        licons = spread(0, width, 170, 340)
+        for cy in licons:
+            shapes.square("licon", cx, cy, 85)
+        li_low, li_high = licons[0] - 165, licons[-1] + 165
+        shapes.add("li", cx - 85, li_low, cx + 85, li_high)
+        mcons = spread(li_low, li_high, 170, 360)
+        for cy in mcons:
+            shapes.square("mcon", cx, cy, 85)
+        shapes.add("met1", cx - 160, mcons[0] - 145, cx + 160, mcons[-1] + 160)
+        terminals.append((net, cx, mcons[-1], "met1"))
+
+    # Gate and its contact
+    gy = width + GATE_CONTACT
+    pad = max(half, 135)
+    shapes.add("poly", x - half, -ENDCAP, x + half, width + 135)
+    shapes.add("poly", x - pad, width + 135, x + pad, gy + 165)
+    shapes.square("licon", x, gy, 85)
+    shapes.add("npc", x - 185, gy - 185, x + 185, gy + 185)
+    shapes.add("li", x - 85, gy - 165, x + 85, gy + 165)
+    shapes.square("mcon", x, gy, 85)
+    shapes.square("met1", x, gy, 160)
+    terminals.insert(1, (finger.nets[1], x, gy, "met1"))
+    return shapes, terminals
+
+
+# GROUPS AND ROWS
+
+class Group:
+    """Fingers that share one implant, one tap strip and one well or substrate."""
+
+    def __init__(self, name, kind, bulk, fingers, thick=False):
+        self.name = name
+        self.kind = kind
+        self.bulk = bulk
+        self.fingers = fingers
+        self.thick = thick
+
+
+def fingers_of(device, count=None):
+    if count is None:
+        count = max(1, math.ceil(device.width / FINGER_MAX))
+    width = device.width // count
+    if width * count != device.width or width % 5:
+        raise ValueError(f"{device.name}: W {device.width} nm can't be split into {count} fingers")
+    return [Finger(device, width, device.source, device.gate, device.drain) for _ in range(count)]
+
+
+def matched_fingers(first, second):
+    """ABBA with a dummy at each end; the dummies are shorted to the common source."""
+    a = fingers_of(first, 2)
+    b = fingers_of(second, 2)
+    common = first.source
+    dummy = Finger(first, a[0].width, common, common, common)
+    dummy_end = Finger(first, a[0].width, common, common, common)
+    return [dummy, a[0], b[0], b[1], a[1], dummy_end]
+
+
+def draw_capacitors(group):
+    """MIM capacitors side by side, each with its bottom-plate via to the left of the capm."""
+    shapes = Shapes()
+    terminals = []
+    x = 0
+    for capacitor in group.fingers:
+        width, length = capacitor.width, capacitor.length
+        capm_x = x + 800
+        shapes.add("capm", capm_x, 0, capm_x + width, length)
+        shapes.add("met3", x, -140, capm_x + width + 140, length + 140)
+        shapes.add("extent", x - MIM_KEEPOUT, -140 - MIM_KEEPOUT,
+                   capm_x + width + 140 + MIM_KEEPOUT, length + 140 + MIM_KEEPOUT)
+
+        # Bottom plate
+        bottom_x = x + 200
+        bottom_y = length - 100
+        shapes.square("via3", bottom_x, bottom_y, 100)
+        shapes.add("met4", bottom_x - STRAP4_WIDTH // 2, bottom_y - 400,
+                   bottom_x + STRAP4_WIDTH // 2, bottom_y + 165)
+        terminals.append((capacitor.bottom, bottom_x, bottom_y, "met4"))
+
+        # Top plate
+        for cx in spread(capm_x + 140, capm_x + width - 140, 200, 400):
+            for cy in spread(140, length - 140, 200, 400):
+                shapes.square("via3", cx, cy, 100)
+        shapes.add("met4", capm_x, 0, capm_x + width, length)
+        top_x = snap(capm_x + width // 2)
+        terminals.append((capacitor.top, top_x, length // 2, "met4"))
+        x = capm_x + width + 140 + GROUP_GAP
+    return shapes, terminals
+
+
+def draw_group(group, upward):
+    """Draw a group from x 0. upward is False for a row whose channel lies below it."""
+    if group.kind == "mim":
+        return draw_capacitors(group)
+    shapes = Shapes()
+    terminals = []
+    tap_x = 350
+    x = tap_x + COLUMN
+    previous = None
+    gate_x = None
+    for finger in group.fingers:
+        gap = SPECIAL_GAP if finger.low_vt else 0
+        if previous is None:
+            gate_x = x + finger.contact + gap
+        else:
+            step = previous.contact + COLUMN + finger.contact
+            if previous.low_vt or finger.low_vt:
+                step += SPECIAL_GAP
+            gate_x += step
+        finger_shapes, finger_terminals = draw_finger(finger, gate_x)
+        shapes.place(finger_shapes)
+        terminals += finger_terminals
+        if finger.low_vt:
+            bx0, by0, bx1, by1 = finger_shapes.bbox(["diff", "poly"])
+            shapes.add("lvtn", bx0 - 180, by0 - 180, bx1 + 180, by1 + 180)
+        previous = finger
+    diff_box = shapes.bbox(["diff"])
+    right = diff_box[2]
+
+    # Implant over the diffusion
+    implant = "psdm" if group.kind == "p" else "nsdm"
+    shapes.add(implant, diff_box[0] - 125, diff_box[1] - 125, diff_box[2] + 125, diff_box[3] + 125)
+
+    # Thick oxide over the whole device
+    if group.thick:
+        bx0, by0, bx1, by1 = shapes.bbox(["diff", "poly", "npc"])
+        shapes.add("hvi", bx0 - 300, by0 - 300, bx1 + 300, by1 + 300)
+        shapes.add("hvntm", diff_box[0] - 185, diff_box[1] - 185, diff_box[2] + 185, diff_box[3] + 185)
+
+    # Tap strip
+    tap_low_x, tap_high_x = 0, right
+    shapes.add("tap", tap_low_x, TAP_LOW, tap_high_x, TAP_HIGH)
+    shapes.add("nsdm" if group.kind == "p" else "psdm",
+               tap_low_x - 125, TAP_LOW - 125, tap_high_x + 125, TAP_HIGH + 125)
+    for cx in spread(tap_low_x + 200, tap_high_x - 200, 170, 340):
+        shapes.square("licon", cx, TAP_CENTRE, 85)
+    shapes.add("li", tap_low_x + 120, TAP_CENTRE - 85, tap_high_x - 120, TAP_CENTRE + 85)
+    for cx in spread(tap_low_x + 160, tap_high_x - 160, 170, 360):
+        shapes.square("mcon", cx, TAP_CENTRE, 85)
+    shapes.add("met1", tap_low_x + 100, TAP_CENTRE - 160, tap_high_x - 100, TAP_CENTRE + 160)
+    terminals.insert(0, (group.bulk, tap_x, TAP_CENTRE, "met1"))
+
+    if group.kind == "p":
+        bx0, by0, bx1, by1 = shapes.bbox(["diff", "tap"])
+        shapes.add("nwell", bx0 - 180, by0 - 180, bx1 + 180, by1 + 180)
+    return shapes, terminals
+
+
+class Row:
+    def __init__(self, groups, upward):
+        self.groups = groups
+        self.upward = upward
+
+    def draw(self):
+        """Groups side by side from x 0, in the row's own frame (diffusion from y 0)."""
+        shapes = Shapes()
+        terminals = []
+        x = 0
+        for group in self.groups:
+            group_shapes, group_terminals = draw_group(group, self.upward)
+            x0 = group_shapes.bbox()[0]
+            dx = x - x0
+            shapes.place(group_shapes, dx)
+            terminals += [(net, tx + dx, ty, land) for net, tx, ty, land in group_terminals]
+            x = shapes.bbox()[2] + GROUP_GAP
+        return shapes, terminals
+
+    def width(self):
+        shapes, _ = self.draw()
+        box = shapes.bbox()
+        return box[2] - box[0]
+
+
+# BLOCK: TWO ROWS AROUND ONE CHANNEL
+
+class Block:
+    """A lower row, a channel of met3 tracks and an optional upper row.
+
+    Lower-row terminals reach their track on a met2 strap, upper-row terminals on a
+    met4 strap, so the straps of the two rows never meet and a strap only touches
+    its own track.
+    """
+
+    def __init__(self, lower, upper=None, through=(), width=None, left=0, extra=None,
+                 order=None):
+        self.lower = lower
+        self.upper = upper
+        self.through = set(through)
+        self.fixed_width = width
+        self.left = left
+        self.extra = extra or []
+        self.order = order
+
+    def build(self):
+        shapes = Shapes()
+        lower_shapes, lower_terms = self.lower.draw()
+        upper_shapes, upper_terms = self.upper.draw() if self.upper else (Shapes(), [])
+
+        lower_box = lower_shapes.bbox()
+        lower_y = PIXEL_MARGIN - lower_box[1]
+        shapes.place(lower_shapes, self.left, lower_y)
+        if any(land != "met1" for _, _, _, land in lower_terms):
+            raise ValueError("the lower row reaches its tracks on met2 alone")
+        terminals = [(net, x + self.left, y + lower_y, "lower") for net, x, y, _ in lower_terms]
+        terminals += [(net, x, y, kind) for net, x, y, kind in self.extra]
+
+        nets = self.track_order(terminals, upper_terms)
+        channel_low = lower_y + lower_box[3] + ROW_TO_CHANNEL
+        self.track_y = {net: channel_low + TRACK // 2 + i * TRACK for i, net in enumerate(nets)}
+        channel_high = channel_low + len(nets) * TRACK
+
+        if self.upper:
+            upper_y = channel_high + ROW_TO_CHANNEL + upper_shapes.bbox()[3]
+            shapes.place(upper_shapes, self.left, upper_y, flip=True)
+            terminals += [(net, x + self.left, upper_y - y, "upper" if land == "met1" else "upper4")
+                          for net, x, y, land in upper_terms]
+        body = shapes.bbox()
+        self.width = self.fixed_width or body[2] + PIXEL_MARGIN
+        self.height = max(body[3], channel_high) + PIXEL_MARGIN
+
+        # Straps
+        for net, x, y, side in terminals:
+            ty = self.track_y[net]
+            if side == "lower":
+                shapes.square("via1", x, y, 75)
+                shapes.add("met2", x - STRAP2_WIDTH // 2, y - 160, x + STRAP2_WIDTH // 2, ty + 190)
+                shapes.square("via2", x, ty, 100)
+            elif side == "upper":
+                shapes.square("via1", x, y, 75)
+                shapes.add("met2", x - 160, y - 185, x + 160, y + 185)
+                shapes.square("via2", x, y, 100)
+                shapes.add("met3", x - 190, y - 550, x + 190, y + 190)
+                shapes.square("via3", x, y, 100)
+                shapes.add("met4", x - STRAP4_WIDTH // 2, ty - 190, x + STRAP4_WIDTH // 2, y + 165)
+                shapes.square("via3", x, ty, 100)
+            elif side == "upper4":
+                shapes.add("met4", x - STRAP4_WIDTH // 2, ty - 190, x + STRAP4_WIDTH // 2, y)
+                shapes.square("via3", x, ty, 100)
+            elif side == "line":
+                shapes.square("via3", x, ty, 100)
+            else:
+                raise ValueError(side)
+
+        # Tracks
+        self.track_span = {}
+        for net, ty in self.track_y.items():
+            xs = [x for n, x, _, _ in terminals if n == net]
+            if net in self.through:
+                low, high = 0, self.width
+            else:
+                low, high = min(xs) - 300, max(xs) + 300
+                if high - low < 800:
+                    low, high = (low + high) // 2 - 400, (low + high) // 2 + 400
+            self.track_span[net] = (low, high)
+            shapes.add("met3", low, ty - TRACK_WIDTH // 2, high, ty + TRACK_WIDTH // 2)
+        self.shapes = shapes
+        self.terminals = terminals
+        return shapes
+
+    def track_order(self, lower_terms, upper_terms):
+        score = {}
+        for net, _, _, side in lower_terms:
+            score.setdefault(net, []).append(-1 if side == "lower" else 0)
+        for net, _, _, _ in upper_terms:
+            score.setdefault(net, []).append(1)
+        nets = sorted(score, key=lambda n: (sum(score[n]) / len(score[n]), n))
+        for first, second in self.order or []:
+            if first != second and first in nets and second in nets:
+                nets.remove(second)
+                nets.insert(nets.index(first) + 1, second)
+        return nets
+
+
+# PIXEL
+
+def pixel_rows(devices):
+    """Sort the pixel's devices into the lower (n) and upper (p) rows."""
+    by_local = {(d.parent, d.local): d for d in devices}
+    matched = []
+    used = set()
+    order = []
+    for parent, first, second in MATCHED:
+        pairs = [(by_local[(parent, first)], by_local[(parent, second)])] \
+            if (parent, first) in by_local and (parent, second) in by_local else []
+        for one, two in pairs:
+            if one.kind != two.kind or one.model != two.model:
+                raise ValueError(f"{one.name} and {two.name} are not alike")
+            matched.append((one, two))
+            used |= {one.name, two.name}
+            order.append((one.gate, two.gate))
+
+    lower, upper = [], []
+    thick = [d for d in devices if d.thick and d.name not in used]
+    for device in thick:
+        lower.append(Group(device.name, "n", device.bulk, fingers_of(device), thick=True))
+        used.add(device.name)
+    for one, two in matched:
+        if one.kind == "p":
+            upper.append(Group(one.name, "p", one.bulk, matched_fingers(one, two)))
+        else:
+            lower.append(Group(one.name, "n", one.bulk, matched_fingers(one, two)))
+
+    capacitors = [d for d in devices if d.kind == "mim"]
+    used |= {d.name for d in capacitors}
+    rest = [d for d in devices if d.name not in used]
+    wells = {}
+    for device in rest:
+        wells.setdefault((device.kind, device.bulk), []).append(device)
+    for (kind, bulk), members in wells.items():
+        fingers = [f for d in members for f in fingers_of(d)]
+        group = Group(f"{kind}_{bulk}", kind, bulk, fingers)
+        (upper if kind == "p" else lower).append(group)
+    if capacitors:
+        upper.append(Group("capacitors", "mim", None, capacitors))
+    lower_row, upper_row = Row(lower, True), Row(upper, False)
+    balance(lower_row, upper_row)
+    return lower_row, upper_row, order
+
+
+def balance(lower, upper):
+    """Move trailing n fingers into a substrate group on the upper row while that narrows the pixel."""
+    source = lower.groups[-1]
+    if source.kind != "n" or source.thick or len(source.fingers) < 2:
+        return
+    best = max(lower.width(), upper.width())
+    moved = Group(source.name + "_upper", "n", source.bulk, [])
+    upper.groups.append(moved)
+    while len(source.fingers) > 1:
+        finger = source.fingers.pop()
+        moved.fingers.insert(0, finger)
+        width = max(lower.width(), upper.width())
+        if width >= best:
+            source.fingers.append(moved.fingers.pop(0))
+            break
+        best = width
+    if not moved.fingers:
+        upper.groups.remove(moved)
+
+
+# ARRAY
+
+def natural_key(text):
+    return [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", text)]
+
+
+def build(netlist_dir, gds_path, png_path=None):
+    subckts = read_netlist(netlist_dir / f"{ARRAY_CELL}.spice")
+    array = subckts[ARRAY_CELL]
+    pixel = subckts[PIXEL_CELL]
+    devices = flatten(subckts, PIXEL_CELL)
+
+    instances = [e for e in array.elements if e[2] == PIXEL_CELL]
+    others = [e for e in array.elements if e[2] != PIXEL_CELL]
+    row_index = pixel.ports.index(ROW_PORT)
+    column_index = pixel.ports.index(COLUMN_PORT)
+    row_nets = sorted({e[1][row_index] for e in instances}, key=natural_key)
+    column_nets = sorted({e[1][column_index] for e in instances}, key=natural_key)
+    grid = {}
+    for name, nodes, _, _ in instances:
+        key = (row_nets.index(nodes[row_index]), column_nets.index(nodes[column_index]))
+        if key in grid:
+            raise ValueError(f"{name} and {grid[key][0]} share row and column")
+        grid[key] = (name, nodes)
+    if len(grid) != len(row_nets) * len(column_nets):
+        raise ValueError("the pixels don't fill the grid of row and column lines")
+
+    # Pixel ports that are one net in every pixel run through each row
+    shared = []
+    local = []
+    for index, port in enumerate(pixel.ports):
+        nets = {e[1][index] for e in instances}
+        if index in (row_index, column_index):
+            continue
+        (shared if len(nets) == 1 else local).append(port)
+
+    # PIXEL CELL
+    lower, upper, order = pixel_rows(devices)
+    probe = Block(lower, upper, extra=[(pixel.ports[column_index], COLUMN_LINE_X, 0, "line")],
+                  left=COLUMN_LINE_X + GROUP_GAP, order=order)
+    probe.build()
+    pixel_width = 100 * math.ceil(probe.width / 100)
+    block = Block(lower, upper, through=shared + [ROW_PORT],
+                  extra=[(pixel.ports[column_index], COLUMN_LINE_X, 0, "line")],
+                  width=pixel_width, left=COLUMN_LINE_X + GROUP_GAP, order=order)
+    pixel_shapes = block.build()
+    pixel_height = 100 * math.ceil(block.height / 100)
+    pixel_shapes.add("met4", COLUMN_LINE_X - 170, 0, COLUMN_LINE_X + 170, pixel_height)
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(ARRAY_CELL)
+    pixel_cell = layout.create_cell(PIXEL_CELL)
+    pixel_shapes.write(layout, pixel_cell)
+
+    rows, columns = len(row_nets), len(column_nets)
+    for (row, column), (name, nodes) in grid.items():
+        top.insert(db.CellInstArray(pixel_cell.cell_index(),
+                                    db.Trans(column * pixel_width, row * pixel_height)))
+    array_width, array_height = columns * pixel_width, rows * pixel_height
+
+    # PULL-UPS
+    pull_devices = []
+    for name, nodes, model, params in others:
+        if not model.startswith("sky130_fd_pr__") or "fet" not in model:
+            raise ValueError(f"{name}: no layout for {model} at the array level")
+        pull_devices.append(Device(name, model, nodes, snap(parse_value(params["w"]) * 1000),
+                                   snap(parse_value(params["l"]) * 1000), ARRAY_CELL, name))
+    groups = {}
+    for device in pull_devices:
+        groups.setdefault((device.kind, device.bulk), []).append(device)
+    pull_row = Row([Group(f"pull_{k}_{b}", k, b, [f for d in ds for f in fingers_of(d)])
+                    for (k, b), ds in groups.items()], True)
+    pull_block = Block(pull_row)
+    pull_shapes = pull_block.build()
+    pull_height = pull_block.height
+    pull_y = -pull_height - 2 * PIXEL_MARGIN
+    pull_nets = list(pull_block.track_y)
+
+    shapes = Shapes()
+    offset_x = (array_width - pull_block.width) // 2
+    offset_x -= offset_x % 5
+    shapes.place(pull_shapes, offset_x, pull_y)
+
+    # LEFT BUSES
+    port_set = set(array.ports)
+    bus_nets = [p for p in shared]
+    bus_nets += [n for n in pull_nets if n not in bus_nets and n not in row_nets
+                 and n not in column_nets]
+    bus_x = {net: -BUS_PITCH * (i + 1) for i, net in enumerate(bus_nets)}
+    label_at = {}
+    track_left = min(bus_x.values()) - 600 if bus_x else 0
+    track_right = array_width + BUS_PITCH * (rows + 1)
+    for net in bus_nets:
+        x = bus_x[net]
+        ys = []
+        if net in shared:
+            for row in range(rows):
+                y = row * pixel_height + block.track_y[net]
+                shapes.add("met3", x - 300, y - TRACK_WIDTH // 2, 300, y + TRACK_WIDTH // 2)
+                shapes.square("via3", x, y, 100)
+                ys.append(y)
+        if net in pull_block.track_y:
+            y = pull_y + pull_block.track_y[net]
+            shapes.square("via3", x, y, 100)
+            ys.append(y)
+        top_y = max(ys) + 1000
+        shapes.add("met4", x - BUS_WIDTH // 2, min(ys) - 300, x + BUS_WIDTH // 2, top_y)
+        label_at[net] = ("met4", x, top_y - 250)
+
+    # ROW LINES TO THEIR PULL-UPS
+    for row, net in enumerate(row_nets):
+        x = array_width + BUS_PITCH * (row + 1)
+        y = row * pixel_height + block.track_y[ROW_PORT]
+        shapes.add("met3", array_width - 300, y - TRACK_WIDTH // 2, x + 300, y + TRACK_WIDTH // 2)
+        shapes.square("via3", x, y, 100)
+        low = y
+        if net in pull_block.track_y:
+            low = pull_y + pull_block.track_y[net]
+            shapes.square("via3", x, low, 100)
+        shapes.add("met4", x - BUS_WIDTH // 2, low - 300, x + BUS_WIDTH // 2, y + 300)
+        label_at[net] = ("met4", x, y)
+
+    # COLUMN LINES TO THEIR PULL-UPS
+    for column, net in enumerate(column_nets):
+        x = column * pixel_width + COLUMN_LINE_X
+        low = -1000
+        if net in pull_block.track_y:
+            low = pull_y + pull_block.track_y[net]
+            shapes.square("via3", x, low, 100)
+        shapes.add("met4", x - 170, low - 190, x + 170, 300)
+        label_at[net] = ("met4", x, -500)
+
+    # Pull-up tracks reach every bus and line that they meet
+    for net, y in pull_block.track_y.items():
+        shapes.add("met3", track_left, pull_y + y - TRACK_WIDTH // 2,
+                   track_right + 300, pull_y + y + TRACK_WIDTH // 2)
+
+    # PIXEL PINS
+    for (row, column), (name, nodes) in grid.items():
+        for port in local:
+            net = nodes[pixel.ports.index(port)]
+            low, high = block.track_span[port]
+            x = column * pixel_width + low + 100
+            y = row * pixel_height + block.track_y[port]
+            shapes.add("met3", x, y - TRACK_WIDTH // 2, x + 600, y + TRACK_WIDTH // 2)
+            label_at[net] = ("met3", x + 300, y)
+
+    missing = [p for p in array.ports if p not in label_at]
+    if missing:
+        raise ValueError(f"no metal for the ports {missing}")
+    for port in array.ports:
+        layer, x, y = label_at[port]
+        shapes.label(layer, x, y, port)
+    shapes.write(layout, top)
+
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds_path))
+    box = top.dbbox()
+    print(f"pixel {pixel_width / 1000:.2f} um x {pixel_height / 1000:.2f} um, "
+          f"{len(devices)} devices; array {columns} x {rows}")
+    print(f"pixel_array {box.width():.2f} um x {box.height():.2f} um, "
+          f"{box.width() * box.height():.0f} um2")
+    if png_path:
+        write_png(gds_path, png_path)
+
+
+def write_png(gds_path, png_path):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds_path), True)
+    properties = Path(__import__("os").environ.get("PDK_ROOT", "/nonexistent")) \
+        / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if properties.exists():
+        view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    png_path.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png_path), 1200, 900)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cells", type=Path, default=ROOT / "cells")
+    parser.add_argument("--gds", type=Path, default=ROOT / "build/gds/pixel_array.gds")
+    parser.add_argument("--png", type=Path)
+    arguments = parser.parse_args()
+    build(arguments.cells, arguments.gds, arguments.png)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
