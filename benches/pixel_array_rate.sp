@@ -56,13 +56,13 @@ xpd15 pd15 0 photodiode iph=10p
 .control
 set num_threads=1
 save v(vdd) v(pd5) v(row_n1) v(col_n1)
-tran 2n 32u
+tran 2n 40u
 
-* The first period starts from the external reset, so the rate is taken from the
-* second to the fourth request on the row line.
+* The first period starts from the external reset, so the rate is taken over the two
+* periods from the first to the third request on the row line.
 let half = v(vdd)[0] / 2
-meas tran first when v(row_n1)=half fall=2
-meas tran last when v(row_n1)=half fall=4
+meas tran first when v(row_n1)=half fall=1
+meas tran last when v(row_n1)=half fall=3
 meas tran low_start when v(row_n1)=half fall=2
 meas tran low_end when v(row_n1)=half rise=2
 let rate = 2e-3 / (last - first)

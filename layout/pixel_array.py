@@ -69,6 +69,9 @@ MATCHED = [
     ("comparator", "xdiode", "xmirror"),
 ]
 ROW_PORT = "row_n"
+# Nets kept a free track away from their neighbours: the pixel's own pins and the row
+# line are added to these.
+QUIET_NETS = [("comparator", "ota")]
 COLUMN_PORT = "col_n"
 
 
@@ -202,8 +205,10 @@ def flatten(subckts, name, prefix="", netmap=None):
                 raise ValueError(f"{instance}: draw fingers from w and l alone")
             width = snap(parse_value(params["w"]) * 1000)
             length = snap(parse_value(params["l"]) * 1000)
-            devices.append(Device(prefix + instance, model, [net(n) for n in nodes],
-                                  width, length, name, instance))
+            device = Device(prefix + instance, model, [net(n) for n in nodes],
+                            width, length, name, instance)
+            device.nodes = nodes
+            devices.append(device)
         elif model in subckts:
             child = subckts[model]
             if len(nodes) != len(child.ports):
@@ -335,12 +340,13 @@ def draw_finger(finger, x):
 class Group:
     """Fingers that share one implant, one tap strip and one well or substrate."""
 
-    def __init__(self, name, kind, bulk, fingers, thick=False):
+    def __init__(self, name, kind, bulk, fingers, thick=False, fixed=False):
         self.name = name
         self.kind = kind
         self.bulk = bulk
         self.fingers = fingers
         self.thick = thick
+        self.fixed = fixed
 
 
 def fingers_of(device, count=None):
@@ -389,6 +395,7 @@ def draw_capacitors(group):
                 shapes.square("via3", cx, cy, 100)
         shapes.add("met4", capm_x, 0, capm_x + width, length)
         top_x = snap(capm_x + width // 2)
+        capacitor.x = top_x
         terminals.append((capacitor.top, top_x, length // 2, "met4"))
         x = capm_x + width + 140 + GROUP_GAP
     return shapes, terminals
@@ -414,6 +421,7 @@ def draw_group(group, upward):
                 step += SPECIAL_GAP
             gate_x += step
         finger_shapes, finger_terminals = draw_finger(finger, gate_x)
+        finger.x = gate_x
         shapes.place(finger_shapes)
         terminals += finger_terminals
         if finger.low_vt:
@@ -468,6 +476,8 @@ class Row:
             dx = x - x0
             shapes.place(group_shapes, dx)
             terminals += [(net, tx + dx, ty, land) for net, tx, ty, land in group_terminals]
+            for finger in group.fingers:
+                finger.row_x = finger.x + dx
             x = shapes.bbox()[2] + GROUP_GAP
         return shapes, terminals
 
@@ -488,7 +498,7 @@ class Block:
     """
 
     def __init__(self, lower, upper=None, through=(), width=None, left=0, extra=None,
-                 order=None):
+                 order=None, nets=None, quiet=()):
         self.lower = lower
         self.upper = upper
         self.through = set(through)
@@ -496,6 +506,8 @@ class Block:
         self.left = left
         self.extra = extra or []
         self.order = order
+        self.nets = nets
+        self.quiet = set(quiet)
 
     def build(self):
         shapes = Shapes()
@@ -510,10 +522,17 @@ class Block:
         terminals = [(net, x + self.left, y + lower_y, "lower") for net, x, y, _ in lower_terms]
         terminals += [(net, x, y, kind) for net, x, y, kind in self.extra]
 
-        nets = self.track_order(terminals, upper_terms)
+        # Tracks, with a free slot beside each quiet net
+        nets = self.nets or self.track_order(terminals, upper_terms)
         channel_low = lower_y + lower_box[3] + ROW_TO_CHANNEL
-        self.track_y = {net: channel_low + TRACK // 2 + i * TRACK for i, net in enumerate(nets)}
-        channel_high = channel_low + len(nets) * TRACK
+        self.track_y = {}
+        y = channel_low + TRACK // 2
+        for index, net in enumerate(nets):
+            if index and (net in self.quiet or nets[index - 1] in self.quiet):
+                y += TRACK
+            self.track_y[net] = y
+            y += TRACK
+        channel_high = y - TRACK // 2
 
         if self.upper:
             upper_y = channel_high + ROW_TO_CHANNEL + upper_shapes.bbox()[3]
@@ -522,14 +541,43 @@ class Block:
                           for net, x, y, land in upper_terms]
         body = shapes.bbox()
         self.width = self.fixed_width or body[2] + PIXEL_MARGIN
+
+        # A line with no place given takes the free met4 column nearest its own terminals
+        blocked = [(x - STRAP4_WIDTH // 2, x + STRAP4_WIDTH // 2)
+                   for _, x, _, side in terminals if side in ("upper", "upper4")]
+        blocked += [(b[1] + self.left, b[3] + self.left)
+                    for b in upper_shapes.boxes if b[0] == "met4"]
+        self.line_x = {}
+        for index, (net, x, y, side) in enumerate(terminals):
+            if x is not None:
+                continue
+            own = [t[1] for t in terminals if t[0] == net and t[1] is not None]
+            target = sum(own) // len(own) if own else COLUMN_LINE_X
+            candidates = range(COLUMN_LINE_X, body[2] - COLUMN_LINE_X, 50)
+            free = [c for c in candidates
+                    if all(c + 470 <= low or c - 470 >= high for low, high in blocked)]
+            x = min(free, key=lambda c: abs(c - target))
+            self.line_x[net] = x
+            terminals[index] = (net, x, y, side)
         self.height = max(body[3], channel_high) + PIXEL_MARGIN
 
         # Straps
+        # Both gates of a matched pair get straps of one length, the nearer one running
+        # on past its own track to the depth of the farther.
+        depth = {}
+        for first, second in self.order or []:
+            if first in self.track_y and second in self.track_y:
+                low = min(self.track_y[first], self.track_y[second])
+                high = max(self.track_y[first], self.track_y[second])
+                depth[first] = depth[second] = (low, high)
         for net, x, y, side in terminals:
             ty = self.track_y[net]
+            end = ty
+            if net in depth:
+                end = depth[net][0] if side in ("upper", "upper4") else depth[net][1]
             if side == "lower":
                 shapes.square("via1", x, y, 75)
-                shapes.add("met2", x - STRAP2_WIDTH // 2, y - 160, x + STRAP2_WIDTH // 2, ty + 190)
+                shapes.add("met2", x - STRAP2_WIDTH // 2, y - 160, x + STRAP2_WIDTH // 2, end + 190)
                 shapes.square("via2", x, ty, 100)
             elif side == "upper":
                 shapes.square("via1", x, y, 75)
@@ -537,7 +585,7 @@ class Block:
                 shapes.square("via2", x, y, 100)
                 shapes.add("met3", x - 190, y - 550, x + 190, y + 190)
                 shapes.square("via3", x, y, 100)
-                shapes.add("met4", x - STRAP4_WIDTH // 2, ty - 190, x + STRAP4_WIDTH // 2, y + 165)
+                shapes.add("met4", x - STRAP4_WIDTH // 2, end - 190, x + STRAP4_WIDTH // 2, y + 165)
                 shapes.square("via3", x, ty, 100)
             elif side == "upper4":
                 shapes.add("met4", x - STRAP4_WIDTH // 2, ty - 190, x + STRAP4_WIDTH // 2, y)
@@ -556,7 +604,8 @@ class Block:
             else:
                 low, high = min(xs) - 300, max(xs) + 300
                 if high - low < 800:
-                    low, high = (low + high) // 2 - 400, (low + high) // 2 + 400
+                    middle = snap((low + high) / 2)
+                    low, high = middle - 400, middle + 400
             self.track_span[net] = (low, high)
             shapes.add("met3", low, ty - TRACK_WIDTH // 2, high, ty + TRACK_WIDTH // 2)
         self.shapes = shapes
@@ -564,83 +613,131 @@ class Block:
         return shapes
 
     def track_order(self, lower_terms, upper_terms):
+        """Nets used mostly by the upper row lie high in the channel; quiet nets lie
+        next to the row that uses them most, so that their straps are shortest."""
         score = {}
         for net, _, _, side in lower_terms:
             score.setdefault(net, []).append(-1 if side == "lower" else 0)
         for net, _, _, _ in upper_terms:
             score.setdefault(net, []).append(1)
-        nets = sorted(score, key=lambda n: (sum(score[n]) / len(score[n]), n))
+
+        def key(net):
+            mean = sum(score[net]) / len(score[net])
+            if net in self.quiet:
+                mean += 2 if mean >= 0 else -2
+            return (mean, net)
+
+        nets = sorted(score, key=key)
         for first, second in self.order or []:
-            if first != second and first in nets and second in nets:
+            if first in nets and second in nets:
                 nets.remove(second)
-                nets.insert(nets.index(first) + 1, second)
+                nets.insert(nets.index(first), second)
         return nets
 
 
 # PIXEL
 
-def pixel_rows(devices):
-    """Sort the pixel's devices into the lower (n) and upper (p) rows."""
+def nets_of(finger):
+    if isinstance(finger, Capacitor):
+        return (finger.top, finger.bottom)
+    return finger.nets
+
+
+def order_by_nets(rows, ignored, passes=8):
+    """Sort the fingers of every free group by the mean place of the nets they touch."""
+    for _ in range(passes):
+        places = {}
+        for row in rows:
+            row.draw()
+            for group in row.groups:
+                for finger in group.fingers:
+                    for net in nets_of(finger):
+                        if net not in ignored:
+                            places.setdefault(net, []).append(finger.row_x)
+        centre = {net: sum(xs) / len(xs) for net, xs in places.items()}
+
+        def key(finger):
+            xs = [centre[n] for n in nets_of(finger) if n in centre]
+            return sum(xs) / len(xs) if xs else finger.row_x
+
+        for row in rows:
+            for group in row.groups:
+                if not (group.fixed or group.thick):
+                    group.fingers.sort(key=key)
+
+
+def pixel_rows(devices, ignored=()):
+    """Sort the pixel's devices into a lower and an upper row.
+
+    The thick-oxide device opens the upper row beside the input pair, and the n mirror
+    opens the lower row below the pair, so that pd, the OTA output and the mirror node
+    stay short. Other p devices follow in the upper row and other n devices in the lower.
+    """
     by_local = {(d.parent, d.local): d for d in devices}
     matched = []
     used = set()
     order = []
     for parent, first, second in MATCHED:
-        pairs = [(by_local[(parent, first)], by_local[(parent, second)])] \
-            if (parent, first) in by_local and (parent, second) in by_local else []
-        for one, two in pairs:
-            if one.kind != two.kind or one.model != two.model:
-                raise ValueError(f"{one.name} and {two.name} are not alike")
-            matched.append((one, two))
-            used |= {one.name, two.name}
+        if (parent, first) not in by_local or (parent, second) not in by_local:
+            continue
+        one, two = by_local[(parent, first)], by_local[(parent, second)]
+        if one.kind != two.kind or one.model != two.model:
+            raise ValueError(f"{one.name} and {two.name} are not alike")
+        matched.append((one, two))
+        used |= {one.name, two.name}
+        if one.gate != two.gate:
             order.append((one.gate, two.gate))
 
     lower, upper = [], []
-    thick = [d for d in devices if d.thick and d.name not in used]
-    for device in thick:
-        lower.append(Group(device.name, "n", device.bulk, fingers_of(device), thick=True))
-        used.add(device.name)
+    for device in devices:
+        if device.thick and device.name not in used:
+            upper.append(Group(device.name, "n", device.bulk, fingers_of(device), thick=True))
+            used.add(device.name)
     for one, two in matched:
-        if one.kind == "p":
-            upper.append(Group(one.name, "p", one.bulk, matched_fingers(one, two)))
-        else:
-            lower.append(Group(one.name, "n", one.bulk, matched_fingers(one, two)))
+        group = Group(one.name, one.kind, one.bulk, matched_fingers(one, two), fixed=True)
+        (upper if one.kind == "p" else lower).append(group)
 
     capacitors = [d for d in devices if d.kind == "mim"]
     used |= {d.name for d in capacitors}
-    rest = [d for d in devices if d.name not in used]
     wells = {}
-    for device in rest:
-        wells.setdefault((device.kind, device.bulk), []).append(device)
+    for device in devices:
+        if device.name not in used:
+            wells.setdefault((device.kind, device.bulk), []).append(device)
     for (kind, bulk), members in wells.items():
         fingers = [f for d in members for f in fingers_of(d)]
         group = Group(f"{kind}_{bulk}", kind, bulk, fingers)
         (upper if kind == "p" else lower).append(group)
     if capacitors:
-        upper.append(Group("capacitors", "mim", None, capacitors))
+        upper.append(Group("capacitors", "mim", None, capacitors, fixed=True))
     lower_row, upper_row = Row(lower, True), Row(upper, False)
+    order_by_nets([lower_row, upper_row], set(ignored))
     balance(lower_row, upper_row)
+    order_by_nets([lower_row, upper_row], set(ignored))
     return lower_row, upper_row, order
 
 
 def balance(lower, upper):
-    """Move trailing n fingers into a substrate group on the upper row while that narrows the pixel."""
-    source = lower.groups[-1]
-    if source.kind != "n" or source.thick or len(source.fingers) < 2:
-        return
+    """Move fingers from the end of the longer row to the shorter while the pixel narrows."""
     best = max(lower.width(), upper.width())
-    moved = Group(source.name + "_upper", "n", source.bulk, [])
-    upper.groups.append(moved)
-    while len(source.fingers) > 1:
-        finger = source.fingers.pop()
-        moved.fingers.insert(0, finger)
+    while True:
+        longer, shorter = (lower, upper) if lower.width() > upper.width() else (upper, lower)
+        sources = [g for g in longer.groups if not (g.fixed or g.thick) and len(g.fingers) > 1]
+        if not sources:
+            return
+        source = sources[-1]
+        target = shorter.groups[-1] if shorter.groups else None
+        if target is None or target.fixed or target.thick or target.kind != source.kind \
+                or target.bulk != source.bulk:
+            target = Group(source.name + "_moved", source.kind, source.bulk, [])
+            shorter.groups.append(target)
+        target.fingers.insert(0, source.fingers.pop())
         width = max(lower.width(), upper.width())
         if width >= best:
-            source.fingers.append(moved.fingers.pop(0))
-            break
+            source.fingers.append(target.fingers.pop(0))
+            if not target.fingers:
+                shorter.groups.remove(target)
+            return
         best = width
-    if not moved.fingers:
-        upper.groups.remove(moved)
 
 
 # ARRAY
@@ -680,17 +777,26 @@ def build(netlist_dir, gds_path, png_path=None):
         (shared if len(nets) == 1 else local).append(port)
 
     # PIXEL CELL
-    lower, upper, order = pixel_rows(devices)
-    probe = Block(lower, upper, extra=[(pixel.ports[column_index], COLUMN_LINE_X, 0, "line")],
-                  left=COLUMN_LINE_X + GROUP_GAP, order=order)
+    lower, upper, order = pixel_rows(devices, shared)
+    quiet = set(local) | {ROW_PORT}
+    for device in devices:
+        if device.kind == "mim":
+            continue
+        for node, net in zip(device.nodes, (device.drain, device.gate, device.source, device.bulk)):
+            if (device.parent, node) in QUIET_NETS:
+                quiet.add(net)
+    column_port = pixel.ports[column_index]
+    probe = Block(lower, upper, extra=[(column_port, None, 0, "line")],
+                  left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet)
     probe.build()
     pixel_width = 100 * math.ceil(probe.width / 100)
-    block = Block(lower, upper, through=shared + [ROW_PORT],
-                  extra=[(pixel.ports[column_index], COLUMN_LINE_X, 0, "line")],
-                  width=pixel_width, left=COLUMN_LINE_X + GROUP_GAP, order=order)
-    pixel_shapes = block.build()
-    pixel_height = 100 * math.ceil(block.height / 100)
-    pixel_shapes.add("met4", COLUMN_LINE_X - 170, 0, COLUMN_LINE_X + 170, pixel_height)
+    pixel_block = Block(lower, upper, through=shared + [ROW_PORT],
+                  extra=[(column_port, None, 0, "line")],
+                  width=pixel_width, left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet)
+    pixel_shapes = pixel_block.build()
+    pixel_height = 100 * math.ceil(pixel_block.height / 100)
+    column_x = pixel_block.line_x[column_port]
+    pixel_shapes.add("met4", column_x - 170, 0, column_x + 170, pixel_height)
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -705,89 +811,115 @@ def build(netlist_dir, gds_path, png_path=None):
     array_width, array_height = columns * pixel_width, rows * pixel_height
 
     # PULL-UPS
-    pull_devices = []
+    # Every line has its own pull-ups at its end, so no two lines run side by side.
+    line_nets = row_nets + column_nets
+    pulls = {net: [] for net in line_nets}
     for name, nodes, model, params in others:
         if not model.startswith("sky130_fd_pr__") or "fet" not in model:
             raise ValueError(f"{name}: no layout for {model} at the array level")
-        pull_devices.append(Device(name, model, nodes, snap(parse_value(params["w"]) * 1000),
-                                   snap(parse_value(params["l"]) * 1000), ARRAY_CELL, name))
-    groups = {}
-    for device in pull_devices:
-        groups.setdefault((device.kind, device.bulk), []).append(device)
-    pull_row = Row([Group(f"pull_{k}_{b}", k, b, [f for d in ds for f in fingers_of(d)])
-                    for (k, b), ds in groups.items()], True)
-    pull_block = Block(pull_row)
-    pull_shapes = pull_block.build()
-    pull_height = pull_block.height
-    pull_y = -pull_height - 2 * PIXEL_MARGIN
-    pull_nets = list(pull_block.track_y)
+        on_lines = {n for n in nodes if n in pulls}
+        if len(on_lines) != 1:
+            raise ValueError(f"{name}: a pull-up must touch exactly one line")
+        pulls[on_lines.pop()].append(
+            Device(name, model, nodes, snap(parse_value(params["w"]) * 1000),
+                   snap(parse_value(params["l"]) * 1000), ARRAY_CELL, name))
+    supply_nets = sorted({n for devices_on in pulls.values() for d in devices_on
+                          for n in (d.drain, d.gate, d.source, d.bulk)} - set(line_nets))
+
+    def pull_block(net, extra):
+        groups = {}
+        for device in pulls[net]:
+            groups.setdefault((device.kind, device.bulk), []).append(device)
+        row = Row([Group(f"pull_{k}_{b}", k, b, [f for d in ds for f in fingers_of(d)])
+                   for (k, b), ds in groups.items()], True)
+        block = Block(row, extra=[(net, COLUMN_LINE_X, 0, "line")] + extra,
+                      left=COLUMN_LINE_X + GROUP_GAP, nets=[net] + supply_nets)
+        return block.build(), block
 
     shapes = Shapes()
-    offset_x = (array_width - pull_block.width) // 2
-    offset_x -= offset_x % 5
-    shapes.place(pull_shapes, offset_x, pull_y)
+    label_at = {}
+
+    # Column pull-ups below the array, each under its own column line
+    column_y = None
+    for column, net in enumerate(column_nets):
+        if not pulls[net]:
+            continue
+        block_shapes, block = pull_block(net, [])
+        if block.width > pixel_width:
+            raise ValueError(f"the pull-ups of {net} are wider than a pixel")
+        if column_y is None:
+            column_y = -block.height - PIXEL_MARGIN
+            supply_y = {n: column_y + block.track_y[n] for n in supply_nets}
+        shapes.place(block_shapes, column * pixel_width + column_x - COLUMN_LINE_X, column_y)
+        x = column * pixel_width + column_x
+        shapes.add("met4", x - 170, column_y + block.track_y[net] - 190, x + 170, 300)
+        label_at[net] = ("met4", x, -500)
+
+    # Row pull-ups right of the array, each beside its own row line
+    row_x = array_width + PIXEL_MARGIN
+    right_x = None
+    for row, net in enumerate(row_nets):
+        if not pulls[net]:
+            continue
+        _, probe_block = pull_block(net, [])
+        if right_x is None:
+            right_x = {n: row_x + probe_block.width + BUS_PITCH * (i + 1)
+                       for i, n in enumerate(supply_nets)}
+        block_shapes, block = pull_block(
+            net, [(n, right_x[n] - row_x, 0, "line") for n in supply_nets])
+        line_y = row * pixel_height + pixel_block.track_y[ROW_PORT]
+        block_y = line_y - block.track_y[net]
+        block_y = min(max(block_y, row * pixel_height),
+                      (row + 1) * pixel_height - block.height)
+        shapes.place(block_shapes, row_x, block_y)
+        x = row_x + COLUMN_LINE_X
+        shapes.add("met3", array_width - 300, line_y - TRACK_WIDTH // 2, x + 300,
+                   line_y + TRACK_WIDTH // 2)
+        end_y = block_y + block.track_y[net]
+        if end_y != line_y:
+            shapes.square("via3", x, line_y, 100)
+        shapes.add("met4", x - 170, min(line_y, end_y) - 400, x + 170, max(line_y, end_y) + 400)
+        label_at[net] = ("met3", array_width + 200, line_y)
+        for n in supply_nets:
+            supply_y.setdefault("right " + n, []).append(block_y + block.track_y[n])
+
+    # SUPPLIES OF THE PULL-UPS
+    bus_nets = list(shared) + [n for n in supply_nets if n not in shared]
+    bus_x = {net: -BUS_PITCH * (i + 1) for i, net in enumerate(bus_nets)}
+    for net in supply_nets:
+        y = supply_y[net]
+        high_x = right_x[net] + 600 if right_x else array_width
+        shapes.add("met3", bus_x[net] - 600, y - TRACK_WIDTH // 2, high_x, y + TRACK_WIDTH // 2)
+        if right_x:
+            x = right_x[net]
+            ys = supply_y["right " + net] + [y]
+            shapes.square("via3", x, y, 100)
+            shapes.add("met4", x - BUS_WIDTH // 2, min(ys) - 300, x + BUS_WIDTH // 2, max(ys) + 300)
 
     # LEFT BUSES
-    port_set = set(array.ports)
-    bus_nets = [p for p in shared]
-    bus_nets += [n for n in pull_nets if n not in bus_nets and n not in row_nets
-                 and n not in column_nets]
-    bus_x = {net: -BUS_PITCH * (i + 1) for i, net in enumerate(bus_nets)}
-    label_at = {}
-    track_left = min(bus_x.values()) - 600 if bus_x else 0
-    track_right = array_width + BUS_PITCH * (rows + 1)
     for net in bus_nets:
         x = bus_x[net]
         ys = []
         if net in shared:
             for row in range(rows):
-                y = row * pixel_height + block.track_y[net]
+                y = row * pixel_height + pixel_block.track_y[net]
                 shapes.add("met3", x - 300, y - TRACK_WIDTH // 2, 300, y + TRACK_WIDTH // 2)
                 shapes.square("via3", x, y, 100)
                 ys.append(y)
-        if net in pull_block.track_y:
-            y = pull_y + pull_block.track_y[net]
-            shapes.square("via3", x, y, 100)
-            ys.append(y)
+        if net in supply_nets:
+            shapes.square("via3", x, supply_y[net], 100)
+            ys.append(supply_y[net])
         top_y = max(ys) + 1000
         shapes.add("met4", x - BUS_WIDTH // 2, min(ys) - 300, x + BUS_WIDTH // 2, top_y)
         label_at[net] = ("met4", x, top_y - 250)
-
-    # ROW LINES TO THEIR PULL-UPS
-    for row, net in enumerate(row_nets):
-        x = array_width + BUS_PITCH * (row + 1)
-        y = row * pixel_height + block.track_y[ROW_PORT]
-        shapes.add("met3", array_width - 300, y - TRACK_WIDTH // 2, x + 300, y + TRACK_WIDTH // 2)
-        shapes.square("via3", x, y, 100)
-        low = y
-        if net in pull_block.track_y:
-            low = pull_y + pull_block.track_y[net]
-            shapes.square("via3", x, low, 100)
-        shapes.add("met4", x - BUS_WIDTH // 2, low - 300, x + BUS_WIDTH // 2, y + 300)
-        label_at[net] = ("met4", x, y)
-
-    # COLUMN LINES TO THEIR PULL-UPS
-    for column, net in enumerate(column_nets):
-        x = column * pixel_width + COLUMN_LINE_X
-        low = -1000
-        if net in pull_block.track_y:
-            low = pull_y + pull_block.track_y[net]
-            shapes.square("via3", x, low, 100)
-        shapes.add("met4", x - 170, low - 190, x + 170, 300)
-        label_at[net] = ("met4", x, -500)
-
-    # Pull-up tracks reach every bus and line that they meet
-    for net, y in pull_block.track_y.items():
-        shapes.add("met3", track_left, pull_y + y - TRACK_WIDTH // 2,
-                   track_right + 300, pull_y + y + TRACK_WIDTH // 2)
 
     # PIXEL PINS
     for (row, column), (name, nodes) in grid.items():
         for port in local:
             net = nodes[pixel.ports.index(port)]
-            low, high = block.track_span[port]
+            low, high = pixel_block.track_span[port]
             x = column * pixel_width + low + 100
-            y = row * pixel_height + block.track_y[port]
+            y = row * pixel_height + pixel_block.track_y[port]
             shapes.add("met3", x, y - TRACK_WIDTH // 2, x + 600, y + TRACK_WIDTH // 2)
             label_at[net] = ("met3", x + 300, y)
 
