@@ -1,4 +1,4 @@
-pucsunspike pixel at 1 nA in the array
+pucsunspike pixel at 1 nA in the array, with one pixel each at 100 pA and 10 pA
 
 .include ../cells/sunspike.spice
 .include ../cells/pixel_array.spice
@@ -14,7 +14,7 @@ rthreshold vth_source vth 10k
 cthreshold vth 0 1p
 
 * EXTERNAL RESET
-vreset reset_source 0 pwl(0 {vdd} 1u {vdd} 1.003u 0)
+vreset reset_source 0 0
 rreset reset_source reset 1k
 creset reset 0 20f
 
@@ -33,30 +33,47 @@ ccol2 col_n2 0 2f
 ccol3 col_n3 0 2f
 
 * PHOTODIODES
-* Pixel 5 is lit, the others see the background.
+* Pixel 5 sees 1 nA for 41 us, pixel 10 sees 100 pA and pixel 15 10 pA. None of
+* them shares a request line with another.
 xpd0 pd0 0 photodiode iph=10p
 xpd1 pd1 0 photodiode iph=10p
 xpd2 pd2 0 photodiode iph=10p
 xpd3 pd3 0 photodiode iph=10p
 xpd4 pd4 0 photodiode iph=10p
-xpd5 pd5 0 photodiode iph=1n
+xpd5 pd5 0 photodiode iph=0
 xpd6 pd6 0 photodiode iph=10p
 xpd7 pd7 0 photodiode iph=10p
 xpd8 pd8 0 photodiode iph=10p
 xpd9 pd9 0 photodiode iph=10p
-xpd10 pd10 0 photodiode iph=10p
+xpd10 pd10 0 photodiode iph=100p
 xpd11 pd11 0 photodiode iph=10p
 xpd12 pd12 0 photodiode iph=10p
 xpd13 pd13 0 photodiode iph=10p
 xpd14 pd14 0 photodiode iph=10p
 xpd15 pd15 0 photodiode iph=10p
+ilight5 0 pd5 pwl(0 1n 41u 1n 41.1u 0)
+
+* START
+* The external reset stays low. The lit pixels start 20 mV under VTH, so that the
+* dim ones fire within the run and still cross with their real slope, and every
+* latch starts cleared, as after a reset.
+.ic v(pd0)=0 v(pd1)=0 v(pd2)=0 v(pd3)=0 v(pd4)=0 v(pd5)=0.23 v(pd6)=0 v(pd7)=0 v(pd8)=0 v(pd9)=0 v(pd10)=0.23 v(pd11)=0 v(pd12)=0 v(pd13)=0 v(pd14)=0 v(pd15)=0.23
+.ic v(xip.xarray.xpixel0.spike)=0 v(xip.xarray.xpixel0.busy)=0 v(xip.xarray.xpixel1.spike)=0 v(xip.xarray.xpixel1.busy)=0 v(xip.xarray.xpixel2.spike)=0 v(xip.xarray.xpixel2.busy)=0 v(xip.xarray.xpixel3.spike)=0 v(xip.xarray.xpixel3.busy)=0
+.ic v(xip.xarray.xpixel4.spike)=0 v(xip.xarray.xpixel4.busy)=0 v(xip.xarray.xpixel5.spike)=0 v(xip.xarray.xpixel5.busy)=0 v(xip.xarray.xpixel6.spike)=0 v(xip.xarray.xpixel6.busy)=0 v(xip.xarray.xpixel7.spike)=0 v(xip.xarray.xpixel7.busy)=0
+.ic v(xip.xarray.xpixel8.spike)=0 v(xip.xarray.xpixel8.busy)=0 v(xip.xarray.xpixel9.spike)=0 v(xip.xarray.xpixel9.busy)=0 v(xip.xarray.xpixel10.spike)=0 v(xip.xarray.xpixel10.busy)=0 v(xip.xarray.xpixel11.spike)=0 v(xip.xarray.xpixel11.busy)=0
+.ic v(xip.xarray.xpixel12.spike)=0 v(xip.xarray.xpixel12.busy)=0 v(xip.xarray.xpixel13.spike)=0 v(xip.xarray.xpixel13.busy)=0 v(xip.xarray.xpixel14.spike)=0 v(xip.xarray.xpixel14.busy)=0 v(xip.xarray.xpixel15.spike)=0 v(xip.xarray.xpixel15.busy)=0
 
 .control
 set num_threads=1
-save v(vdd) v(vth) v(pd5) v(row_n1) v(col_n1) v(xip.xarray.xpixel5.gate)
-tran 2n 41u
 set wr_singlescale
 set wr_vecnames
-wrdata pixel.dat v(vdd) v(vth) v(pd5) v(row_n1) v(col_n1) v(xip.xarray.xpixel5.gate)
+save v(vdd) v(vth) v(pd5) v(row_n1) v(col_n1) v(row_n2) v(col_n2) v(row_n3) v(col_n3)
++ v(xip.xarray.xpixel5.gate) v(xip.xarray.xpixel10.gate) v(xip.xarray.xpixel15.gate)
+
+* The 10 pA pixel takes up to about 100 us at 70 C, where the forward diode and
+* leakage slow its last 20 mV.
+tran 2n 140u 0 20n
+wrdata pixel.dat v(vdd) v(vth) v(pd5) v(row_n1) v(col_n1) v(row_n2) v(col_n2) v(row_n3) v(col_n3)
++ v(xip.xarray.xpixel5.gate) v(xip.xarray.xpixel10.gate) v(xip.xarray.xpixel15.gate)
 .endc
 .end
