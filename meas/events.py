@@ -42,7 +42,11 @@ def function_errors(addresses, lit, min_reports=2):
 
 
 def scan_errors(events, reset_times):
-    """Reports not from the pixel that reset last before them, plus pixels that reset unreported."""
+    """Reports not from the pixel that reset last before them, plus pixels never reported.
+
+    reset_times maps every pixel that must fire to its reset times, so a pixel
+    that never reset is an error too.
+    """
     if not reset_times:
         raise MeasureError("no pixel reset")
     latest = sorted((float(time), address) for address, times in reset_times.items() for time in times)
@@ -55,5 +59,28 @@ def scan_errors(events, reset_times):
             errors += 1
         else:
             reported.add(address)
-    errors += sum(1 for address, times in reset_times.items() if len(times) and address not in reported)
+    errors += sum(1 for address in reset_times if address not in reported)
     return errors
+
+
+def readout_reports(columns):
+    """(time, address) of every report in a run's readout columns, sampled at half the clock swing."""
+    names = ["time", "v(clk)", "v(valid)"] + [f"v(addr{bit})" for bit in (3, 2, 1, 0)]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError(f"readout columns missing: {' '.join(missing)}")
+    level = 0.5 * np.max(columns["v(clk)"])
+    bits = [columns[name] for name in names[3:]]
+    return decode(columns["time"], columns["v(clk)"], columns["v(valid)"], bits, level)
+
+
+def final_value(columns, prefix, width):
+    """Unsigned value of a bus (prefix0 the least significant bit) at the last sample."""
+    level = 0.5 * np.max(columns["v(clk)"])
+    value = 0
+    for bit in range(width - 1, -1, -1):
+        name = f"v({prefix}{bit})"
+        if name not in columns:
+            raise MeasureError(f"no column {name}")
+        value = (value << 1) | int(columns[name][-1] > level)
+    return value

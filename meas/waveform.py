@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +36,11 @@ def load(path):
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return columns
+
+
+def load_run(name):
+    """A wrdata file from the run folder, $SIGNOFF_DIR or else the current folder."""
+    return load(Path(os.environ.get("SIGNOFF_DIR", ".")) / name)
 
 
 def crossings(t, v, level, edge):

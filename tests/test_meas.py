@@ -103,6 +103,155 @@ def test_reset_levels_read_pd_after_the_gate_falls():
         pixel.reset_levels(t, pd, np.zeros_like(t), 1.0, 100e-9)
 
 
+def test_reset_times_of_known_sawtooth():
+    t, pd, _ = sawtooth()
+    found = pixel.reset_times(t, pd, VTH)
+    assert found == pytest.approx([PERIOD, 2 * PERIOD, 3 * PERIOD, 4 * PERIOD], abs=1e-9)
+
+
+def ramp(points, step=1e-9):
+    """Piecewise linear pd through (time, volts) points."""
+    times, volts = zip(*points)
+    t = np.arange(0.0, times[-1], step)
+    return t, np.interp(t, times, volts)
+
+
+def test_reset_needs_a_rise_past_three_quarters():
+    t, pd = ramp([(0, 0), (1e-6, 0.8 * VTH), (1.1e-6, 0), (2e-6, 0.7 * VTH), (2.1e-6, 0), (3e-6, 0)])
+    assert pixel.reset_times(t, pd, VTH) == pytest.approx([1.1e-6 - 0.25 * 0.1e-6 / 0.8], abs=1e-9)
+
+
+def test_reset_needs_a_fall_past_one_quarter():
+    t, pd = ramp([(0, 0), (1e-6, VTH), (1.1e-6, 0.3 * VTH), (2e-6, VTH), (2.1e-6, 0.2 * VTH), (3e-6, 0.2 * VTH)])
+    assert len(pixel.reset_times(t, pd, VTH)) == 1
+    assert pixel.reset_times(t, pd, VTH)[0] > 2e-6
+
+
+def test_kick_from_a_neighbour_is_not_a_reset():
+    # pd rises slowly past VTH / 4, is kicked below it and carries on to a real reset
+    t, pd = ramp([(0, 0), (4e-6, 0.4 * VTH), (4.01e-6, 0.1 * VTH), (9e-6, VTH), (9.1e-6, 0), (10e-6, 0)])
+    found = pixel.reset_times(t, pd, VTH)
+    assert found == pytest.approx([9.075e-6], abs=1e-9)
+
+
+def test_pd_that_starts_high_can_reset_at_once():
+    t, pd = ramp([(0, 0.8 * VTH), (1e-6, 0.8 * VTH), (1.1e-6, 0), (2e-6, 0)])
+    assert len(pixel.reset_times(t, pd, VTH)) == 1
+    t, pd = ramp([(0, 0.7 * VTH), (1e-6, 0.7 * VTH), (1.1e-6, 0), (2e-6, 0)])
+    assert len(pixel.reset_times(t, pd, VTH)) == 0
+
+
+@pytest.mark.parametrize("t, pd", [
+    ([0.0, 1e-9, 2e-9], [0.0, 0.1]),
+    ([0.0, 1e-9], [0.0, 0.1, 0.2]),
+    ([0.0, 1e-9, 2e-9], [0.0, np.nan, 0.2]),
+    ([0.0, np.nan, 2e-9], [0.0, 0.1, 0.2]),
+    ([0.0], [0.2]),
+    ([0.0, 2e-9, 1e-9], [0.2, 0.0, 0.1]),
+])
+def test_reset_times_refuse_garbled_input(t, pd):
+    with pytest.raises(MeasureError):
+        pixel.reset_times(t, pd, VTH)
+
+
+# RESET AND REQUEST PAIRING
+
+END = 41e-6
+RESETS = [1e-6, 11e-6, 21e-6, 31e-6]
+
+
+def train(resets=RESETS, lag=20e-9, width=400e-9):
+    falls = [reset + lag for reset in resets]
+    return list(resets), falls, [fall + width for fall in falls]
+
+
+def test_clean_train_pairs():
+    assert pixel.pairing_errors(*train(), END) == 0
+    resets, falls, rises = train(lag=-100e-9)
+    assert pixel.pairing_errors(resets, falls, rises, END) == 0
+
+
+def test_dropped_request_and_lonely_request():
+    resets, falls, rises = train()
+    assert pixel.pairing_errors(resets, falls[:2] + falls[3:], rises[:2] + rises[3:], END) == 1
+    assert pixel.pairing_errors(resets[:2] + resets[3:], falls, rises, END) == 1
+
+
+def test_request_far_from_its_reset_is_two_errors():
+    resets, falls, rises = train(lag=-600e-9)
+    assert pixel.pairing_errors(resets[:1], falls[:1], rises[:1], END) == 2
+
+
+def test_two_requests_for_one_reset():
+    resets, falls, rises = train()
+    falls = falls[:1] + [1.45e-6] + falls[1:]
+    rises = rises[:1] + [1.85e-6] + rises[1:]
+    assert pixel.pairing_errors(resets, falls, rises, END) == 1
+
+
+def test_one_request_for_two_resets():
+    resets, falls, rises = train()
+    resets = resets[:1] + [1.4e-6] + resets[1:]
+    assert pixel.pairing_errors(resets, falls, rises, END) == 1
+
+
+@pytest.mark.parametrize("first, second", [(200e-9, 1.2e-6), (1.2e-6, 200e-9)])
+def test_request_width_out_of_range(first, second):
+    resets, falls, rises = train()
+    rises[1] = falls[1] + first
+    assert pixel.pairing_errors(resets, falls, rises, END) == 1
+    rises[2] = falls[2] + second
+    assert pixel.pairing_errors(resets, falls, rises, END) == 2
+
+
+def test_width_limits_are_inclusive():
+    resets, falls, rises = train()
+    rises[0] = falls[0] + 260e-9
+    rises[1] = falls[1] + 0.99e-6
+    assert pixel.pairing_errors(resets, falls, rises, END) == 0
+
+
+def test_open_request_at_the_end():
+    resets, falls, rises = train(RESETS + [40.5e-6])
+    assert pixel.pairing_errors(resets, falls, rises[:-1], END) == 0
+    resets, falls, rises = train(RESETS + [39.5e-6])
+    assert pixel.pairing_errors(resets, falls, rises[:-1], END) == 1
+
+
+def test_partner_at_the_end_may_still_come():
+    resets, falls, rises = train()
+    assert pixel.pairing_errors(resets + [40.5e-6], falls, rises, END) == 0
+    assert pixel.pairing_errors(resets + [39.5e-6], falls, rises, END) == 1
+    assert pixel.pairing_errors(resets, falls + [40.5e-6], rises + [40.9e-6], END) == 0
+    assert pixel.pairing_errors(resets, falls + [39.5e-6], rises + [39.9e-6], END) == 1
+
+
+def test_swapped_request_edges_are_caught():
+    resets, falls, rises = train()
+    with pytest.raises(MeasureError):
+        pixel.pairing_errors(resets, rises, falls, END)
+    # with the first edge lost the swap alternates, and every high time is too long
+    assert pixel.pairing_errors(resets, rises[:-1], falls[1:], END) >= 3
+
+
+@pytest.mark.parametrize("change", ["unsorted", "nan", "late", "double_fall", "extra_rise"])
+def test_pairing_refuses_garbled_input(change):
+    resets, falls, rises = train()
+    end = END
+    if change == "unsorted":
+        resets[1], resets[2] = resets[2], resets[1]
+    elif change == "nan":
+        falls[2] = float("nan")
+    elif change == "late":
+        end = 20e-6
+    elif change == "double_fall":
+        rises = rises[:1] + rises[2:]
+    elif change == "extra_rise":
+        rises = rises + [40e-6, 40.5e-6]
+    with pytest.raises(MeasureError):
+        pixel.pairing_errors(resets, falls, rises, end)
+
+
 # READOUT EVENTS
 
 def clocked(addresses, period=100e-9, step=5e-9):
@@ -156,6 +305,29 @@ def test_scan_errors_match_the_last_reset():
         events.scan_errors(good, {})
 
 
+def test_scan_errors_count_a_silent_pixel():
+    resets = {5: [1e-6], 6: [2e-6], 9: []}
+    good = [(1.3e-6, 5), (2.3e-6, 6)]
+    assert events.scan_errors(good, resets) == 1
+    assert events.scan_errors(good, {**resets, 10: []}) == 2
+
+
+def test_readout_reports_and_final_count():
+    t, clk, valid, bits = clocked([None, 5, None, 10, 9, None])
+    columns = {"time": t, "v(clk)": clk, "v(valid)": valid}
+    columns.update({f"v(addr{bit})": values for bit, values in zip((3, 2, 1, 0), bits)})
+    assert [address for _, address in events.readout_reports(columns)] == [5, 10, 9]
+    for bit in range(8):
+        columns[f"v(count{bit})"] = np.full_like(t, 1.8 * ((6 >> bit) & 1))
+    assert events.final_value(columns, "count", 8) == 6
+    del columns["v(count7)"]
+    with pytest.raises(MeasureError):
+        events.final_value(columns, "count", 8)
+    del columns["v(addr0)"]
+    with pytest.raises(MeasureError):
+        events.readout_reports(columns)
+
+
 # WRDATA FILES
 
 def test_load_reads_named_columns(tmp_path):
@@ -180,6 +352,14 @@ def test_load_refuses_garbled_files(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         waveform.load(path)
+
+
+def test_load_run_reads_the_run_folder(tmp_path, monkeypatch):
+    (tmp_path / "run.dat").write_text(" time v(pd)\n 0.0 0.0\n 1e-9 0.02\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert waveform.load_run("run.dat")["v(pd)"] == pytest.approx([0.0, 0.02])
+    with pytest.raises(MeasureError):
+        waveform.load_run("absent.dat")
 
 
 def test_load_refuses_missing_file(tmp_path):
