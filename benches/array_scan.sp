@@ -1,18 +1,7 @@
 pucsunspike array scan, every pixel fires in turn through the co-simulated readout
 
-.include ../cells/sunspike.spice
-.include ../cells/pixel_array.spice
-.include ../cells/bias.spice
-.include photodiode.spice
+.include array_bench.spice
 .include readout_cosim.spice
-
-* SUPPLY AND THRESHOLD
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-cdecouple vdd 0 10p
-vthreshold vth_source 0 0.25
-rthreshold vth_source vth 10k
-cthreshold vth 0 1p
 
 * CLOCK AND RESETS
 vclock clk_source 0 pulse(0 {vdd} 25n 3n 3n 47n 100n)
@@ -22,30 +11,13 @@ vrst rst_source 0 pwl(0 0 0.3u 0 0.303u {vdd})
 rrst rst_source rst_n 1k
 crst rst_n 0 10f
 vreset reset_source 0 0
-rreset reset_source reset 1k
-creset reset 0 20f
 
 * IP
 xip vdd 0 vth reset row_n0 row_n1 row_n2 row_n3 col_n0 col_n1 col_n2 col_n3
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 sunspike
 
 * PHOTODIODES
-xpd0 pd0 0 photodiode iph=0.5n
-xpd1 pd1 0 photodiode iph=0.5n
-xpd2 pd2 0 photodiode iph=0.5n
-xpd3 pd3 0 photodiode iph=0.5n
-xpd4 pd4 0 photodiode iph=0.5n
-xpd5 pd5 0 photodiode iph=0.5n
-xpd6 pd6 0 photodiode iph=0.5n
-xpd7 pd7 0 photodiode iph=0.5n
-xpd8 pd8 0 photodiode iph=0.5n
-xpd9 pd9 0 photodiode iph=0.5n
-xpd10 pd10 0 photodiode iph=0.5n
-xpd11 pd11 0 photodiode iph=0.5n
-xpd12 pd12 0 photodiode iph=0.5n
-xpd13 pd13 0 photodiode iph=0.5n
-xpd14 pd14 0 photodiode iph=0.5n
-xpd15 pd15 0 photodiode iph=0.5n
+xpd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 0 photodiodes background=0.5n
 
 * STAGGERED START
 * Pixel k starts (k + 1) / 16 of a period short of VTH, so the pixels fire in
