@@ -7,20 +7,20 @@ pucsunspike rate per unit photocurrent at 1 nA, 100 pA and 10 pA
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(row_n)
+save v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 
 tran 2n 41u
-wrdata linearity_1n.dat v(vdd) v(row_n)
+wrdata linearity_1n.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 
 alterparam iph=100p
 reset
 tran 20n 420u
-wrdata linearity_100p.dat v(vdd) v(row_n)
+wrdata linearity_100p.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 
 * Three requests under mismatch at the slowest corner need 3.2 ms at 10 pA.
 alterparam iph=10p
 reset
 tran 200n 3.2m
-wrdata linearity_10p.dat v(vdd) v(row_n)
+wrdata linearity_10p.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 .endc
 .end

@@ -1,8 +1,6 @@
 pucsunspike pixel at 1 nA in the array, with one pixel each at 100 pA and 10 pA
 
 .include ../cells/sunspike.spice
-.include ../cells/pixel_array.spice
-.include ../cells/bias.spice
 .include photodiode.spice
 
 * SUPPLY AND THRESHOLD

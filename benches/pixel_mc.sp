@@ -7,15 +7,15 @@ pucsunspike pixel rate under mismatch at 1 nA and 10 pA
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(row_n)
+save v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 
 tran 2n 41u
-wrdata pixel_mc_1n.dat v(vdd) v(row_n)
+wrdata pixel_mc_1n.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 
 * Three requests under mismatch at the slowest corner need 3.2 ms at 10 pA.
 alterparam iph=10p
 reset
 tran 200n 3.2m
-wrdata pixel_mc_10p.dat v(vdd) v(row_n)
+wrdata pixel_mc_10p.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 .endc
 .end

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -9,11 +8,14 @@ from meas import pixel, waveform  # noqa: E402
 
 
 def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    rate_1n = pixel.request_rate(waveform.load(run / "pixel_mc_1n.dat"), "v(row_n)", "all")
-    rate_10p = pixel.request_rate(waveform.load(run / "pixel_mc_10p.dat"), "v(row_n)", "first")
+    runs = {name: waveform.load_run(f"pixel_mc_{name}.dat") for name in ("1n", "10p")}
+    rate_1n = pixel.request_rate(runs["1n"], "v(row_n)", "all")
+    rate_10p = pixel.request_rate(runs["10p"], "v(row_n)", "first")
     print(f"rate_1n_khz = {rate_1n / 1e3:.5g}")
     print(f"rate_10p_hz = {rate_10p:.5g}")
+    errors = sum(pixel.run_pairing_errors(columns, "v(xpixel.gate)", ("v(row_n)", "v(col_n)"))
+                 for columns in runs.values())
+    print(f"pairing_errors = {errors}")
 
 
 if __name__ == "__main__":

@@ -36,13 +36,9 @@ def main():
     widths = []
     errors = 0
     for number, (label, row, column) in LIT.items():
-        resets = waveform.crossings(time, columns[f"v(xip.xarray.xpixel{number}.gate)"], half, "rise")
-        pixel_widths = []
-        for line in (f"v(row_n{row})", f"v(col_n{column})"):
-            falls = waveform.crossings(time, columns[line], half, "fall")
-            rises = waveform.crossings(time, columns[line], half, "rise")
-            pixel_widths += pixel.low_widths(time, columns[line], half)
-            errors += pixel.pairing_errors(resets, falls, rises, time[-1])
+        lines = (f"v(row_n{row})", f"v(col_n{column})")
+        errors += pixel.run_pairing_errors(columns, f"v(xip.xarray.xpixel{number}.gate)", lines)
+        pixel_widths = [width for line in lines for width in pixel.low_widths(time, columns[line], half)]
         print(f"req_low_{label}_ns = {min(pixel_widths) * 1e9:.4g}")
         widths += pixel_widths
     print(f"req_low_ns = {min(widths) * 1e9:.4g}")

@@ -164,3 +164,16 @@ def pairing_errors(reset_starts, request_falls, request_rises, end_time,
     errors += int(np.count_nonzero((resets_per_request == 0) & (falls < late)))
     errors += int(np.count_nonzero(resets_per_request > 1))
     return errors
+
+
+def run_pairing_errors(columns, gate, lines):
+    """pairing_errors of one pixel's reset gate against each of its request lines in one run."""
+    time = columns["time"]
+    half = 0.5 * columns["v(vdd)"][-1]
+    resets = crossings(time, columns[gate], half, "rise")
+    errors = 0
+    for line in lines:
+        falls = crossings(time, columns[line], half, "fall")
+        rises = crossings(time, columns[line], half, "rise")
+        errors += pairing_errors(resets, falls, rises, time[-1])
+    return errors

@@ -375,3 +375,31 @@ def test_request_rate_reads_the_named_line():
         pixel.request_rate(columns, "v(col_n)", "all")
     with pytest.raises(KeyError):
         pixel.request_rate(columns, "v(pd)", "all")
+
+
+def pixel_run(gate_starts, line_falls, width=400e-9, end=40e-6, step=1e-9):
+    """Sampled gate and request line: gate high 150 ns from each start, line low for width."""
+    time = np.arange(0.0, end, step)
+    gate = np.zeros_like(time)
+    line = np.full_like(time, 1.8)
+    for start in gate_starts:
+        gate[(time >= start) & (time < start + 150e-9)] = 1.8
+    for fall in line_falls:
+        line[(time >= fall) & (time < fall + width)] = 0.0
+    return {"time": time, "v(vdd)": np.full_like(time, 1.8), "gate": gate, "row": line, "col": line.copy()}
+
+
+def test_run_pairing_counts_both_lines():
+    clean = pixel_run(RESETS, [reset + 5e-9 for reset in RESETS])
+    assert pixel.run_pairing_errors(clean, "gate", ("row", "col")) == 0
+    dropped = pixel_run(RESETS, [reset + 5e-9 for reset in RESETS[:3]])
+    assert pixel.run_pairing_errors(dropped, "gate", ("row", "col")) == 2
+    short = pixel_run(RESETS, [reset + 5e-9 for reset in RESETS], width=200e-9)
+    assert pixel.run_pairing_errors(short, "gate", ("row", "col")) == 8
+
+
+def test_run_pairing_needs_its_columns():
+    run = pixel_run(RESETS, RESETS)
+    del run["col"]
+    with pytest.raises(KeyError):
+        pixel.run_pairing_errors(run, "gate", ("row", "col"))
