@@ -41,10 +41,12 @@ LABEL_LAYERS = {"met3": [(70, 5), (70, 16)], "met4": [(71, 5), (71, 16)]}
 # RULES AND PITCHES (nm)
 # Everything below is a multiple of the 5 nm grid.
 COLUMN = 700          # least spacing of two strap columns
+LOWER_COLUMN = 500    # the same below the channel, where straps are met2 alone
+LOWER_FINGER_GAP = 600
 TRACK = 700           # channel track pitch
 TRACK_WIDTH = 380
-STRAP2_WIDTH = 320    # met2 strap
-STRAP4_WIDTH = 340    # met4 strap
+STRAP2_WIDTH = 140    # met2 strap, narrow where it crosses the tracks
+STRAP4_WIDTH = 300    # met4 strap
 CONTACT_TO_GATE = 140 # licon centre to gate edge
 DIFF_PAST_CONTACT = 145
 ENDCAP = 130
@@ -239,6 +241,12 @@ class Shapes:
     def square(self, layer, x, y, half):
         self.add(layer, x - half, y - half, x + half, y + half)
 
+    def via3(self, x, y):
+        """A via3 with its met3 and met4 landings."""
+        self.square("via3", x, y, 100)
+        self.square("met3", x, y, 190)
+        self.square("met4", x, y, 170)
+
     def label(self, layer, x, y, text):
         self.texts.append((layer, x, y, text))
 
@@ -285,10 +293,11 @@ class Finger:
         self.kind = device.kind
         self.thick = device.thick
         self.low_vt = device.low_vt
+        self.pitch = COLUMN
 
     @property
     def contact(self):
-        return max(COLUMN, half_up(self.length) + CONTACT_TO_GATE)
+        return max(self.pitch, half_up(self.length) + CONTACT_TO_GATE)
 
     @property
     def half_span(self):
@@ -407,16 +416,18 @@ def draw_group(group, upward):
         return draw_capacitors(group)
     shapes = Shapes()
     terminals = []
+    pitch, finger_gap = (LOWER_COLUMN, LOWER_FINGER_GAP) if upward else (COLUMN, COLUMN)
     tap_x = 350
-    x = tap_x + COLUMN
+    x = tap_x + pitch
     previous = None
     gate_x = None
     for finger in group.fingers:
+        finger.pitch = pitch
         gap = SPECIAL_GAP if finger.low_vt else 0
         if previous is None:
             gate_x = x + finger.contact + gap
         else:
-            step = previous.contact + COLUMN + finger.contact
+            step = previous.contact + finger_gap + finger.contact
             if previous.low_vt or finger.low_vt:
                 step += SPECIAL_GAP
             gate_x += step
@@ -577,18 +588,20 @@ class Block:
                 end = depth[net][0] if side in ("upper", "upper4") else depth[net][1]
             if side == "lower":
                 shapes.square("via1", x, y, 75)
-                shapes.add("met2", x - STRAP2_WIDTH // 2, y - 160, x + STRAP2_WIDTH // 2, end + 190)
+                shapes.add("met2", x - 160, y - 160, x + 160, y + 185)
+                shapes.add("met2", x - STRAP2_WIDTH // 2, y, x + STRAP2_WIDTH // 2, end + 185)
+                shapes.add("met2", x - 160, ty - 185, x + 160, ty + 185)
                 shapes.square("via2", x, ty, 100)
-            elif side == "upper":
-                shapes.square("via1", x, y, 75)
-                shapes.add("met2", x - 160, y - 185, x + 160, y + 185)
-                shapes.square("via2", x, y, 100)
-                shapes.add("met3", x - 190, y - 550, x + 190, y + 190)
-                shapes.square("via3", x, y, 100)
-                shapes.add("met4", x - STRAP4_WIDTH // 2, end - 190, x + STRAP4_WIDTH // 2, y + 165)
-                shapes.square("via3", x, ty, 100)
-            elif side == "upper4":
-                shapes.add("met4", x - STRAP4_WIDTH // 2, ty - 190, x + STRAP4_WIDTH // 2, y)
+            elif side in ("upper", "upper4"):
+                if side == "upper":
+                    shapes.square("via1", x, y, 75)
+                    shapes.add("met2", x - 160, y - 185, x + 160, y + 185)
+                    shapes.square("via2", x, y, 100)
+                    shapes.add("met3", x - 190, y - 190, x + 190, y + 550)
+                    shapes.square("via3", x, y, 100)
+                    shapes.add("met4", x - 170, y - 170, x + 170, y + 170)
+                shapes.add("met4", x - STRAP4_WIDTH // 2, end - 170, x + STRAP4_WIDTH // 2, y)
+                shapes.add("met4", x - 170, ty - 170, x + 170, ty + 170)
                 shapes.square("via3", x, ty, 100)
             elif side == "line":
                 shapes.square("via3", x, ty, 100)
@@ -613,21 +626,21 @@ class Block:
         return shapes
 
     def track_order(self, lower_terms, upper_terms):
-        """Nets used mostly by the upper row lie high in the channel; quiet nets lie
-        next to the row that uses them most, so that their straps are shortest."""
-        score = {}
+        """Order the tracks for the least strap length.
+
+        A track moved up lengthens every lower strap and shortens every upper one, so
+        nets are sorted by upper less lower straps, and a quiet net counts three times.
+        """
+        weight = {}
         for net, _, _, side in lower_terms:
-            score.setdefault(net, []).append(-1 if side == "lower" else 0)
+            weight[net] = weight.get(net, 0) - (1 if side == "lower" else 0)
         for net, _, _, _ in upper_terms:
-            score.setdefault(net, []).append(1)
+            weight[net] = weight.get(net, 0) + 1
 
         def key(net):
-            mean = sum(score[net]) / len(score[net])
-            if net in self.quiet:
-                mean += 2 if mean >= 0 else -2
-            return (mean, net)
+            return (weight[net] * (3 if net in self.quiet else 1), net)
 
-        nets = sorted(score, key=key)
+        nets = sorted(weight, key=key)
         for first, second in self.order or []:
             if first in nets and second in nets:
                 nets.remove(second)
@@ -877,7 +890,7 @@ def build(netlist_dir, gds_path, png_path=None):
                    line_y + TRACK_WIDTH // 2)
         end_y = block_y + block.track_y[net]
         if end_y != line_y:
-            shapes.square("via3", x, line_y, 100)
+            shapes.via3(x, line_y)
         shapes.add("met4", x - 170, min(line_y, end_y) - 400, x + 170, max(line_y, end_y) + 400)
         label_at[net] = ("met3", array_width + 200, line_y)
         for n in supply_nets:
@@ -893,7 +906,7 @@ def build(netlist_dir, gds_path, png_path=None):
         if right_x:
             x = right_x[net]
             ys = supply_y["right " + net] + [y]
-            shapes.square("via3", x, y, 100)
+            shapes.via3(x, y)
             shapes.add("met4", x - BUS_WIDTH // 2, min(ys) - 300, x + BUS_WIDTH // 2, max(ys) + 300)
 
     # LEFT BUSES
@@ -904,10 +917,10 @@ def build(netlist_dir, gds_path, png_path=None):
             for row in range(rows):
                 y = row * pixel_height + pixel_block.track_y[net]
                 shapes.add("met3", x - 300, y - TRACK_WIDTH // 2, 300, y + TRACK_WIDTH // 2)
-                shapes.square("via3", x, y, 100)
+                shapes.via3(x, y)
                 ys.append(y)
         if net in supply_nets:
-            shapes.square("via3", x, supply_y[net], 100)
+            shapes.via3(x, supply_y[net])
             ys.append(supply_y[net])
         top_y = max(ys) + 1000
         shapes.add("met4", x - BUS_WIDTH // 2, min(ys) - 300, x + BUS_WIDTH // 2, top_y)
