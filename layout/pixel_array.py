@@ -1,5 +1,3 @@
-"""Draw the pixel array on SKY130 from the cell netlists and write its GDS."""
-
 import argparse
 import math
 import re
@@ -60,6 +58,7 @@ MIM_KEEPOUT = 1400    # unrelated met3 stays this far from a MIM bottom plate
 FINGER_MAX = 2000
 PIXEL_MARGIN = 1000
 COLUMN_LINE_X = 700   # column line inside the pixel
+CROSSING_LENGTH = 500 # track length as costly as one met4 line crossing a track
 BUS_PITCH = 1000
 BUS_WIDTH = 500
 
@@ -553,21 +552,35 @@ class Block:
         body = shapes.bbox()
         self.width = self.fixed_width or body[2] + PIXEL_MARGIN
 
-        # A line with no place given takes the free met4 column nearest its own terminals
+        # A line with no place given takes the free met4 column where its own track and
+        # the tracks that it crosses cost least. One crossing counts as much as
+        # CROSSING_LENGTH of track.
         blocked = [(x - STRAP4_WIDTH // 2, x + STRAP4_WIDTH // 2)
                    for _, x, _, side in terminals if side in ("upper", "upper4")]
         blocked += [(b[1] + self.left, b[3] + self.left)
                     for b in upper_shapes.boxes if b[0] == "met4"]
+        spans = []
+        for net in self.track_y:
+            xs = [x for n, x, _, _ in terminals if n == net and x is not None]
+            if net in self.through:
+                spans.append((0, self.width))
+            elif xs:
+                spans.append((min(xs) - 300, max(xs) + 300))
         self.line_x = {}
         for index, (net, x, y, side) in enumerate(terminals):
             if x is not None:
                 continue
             own = [t[1] for t in terminals if t[0] == net and t[1] is not None]
-            target = sum(own) // len(own) if own else COLUMN_LINE_X
             candidates = range(COLUMN_LINE_X, body[2] - COLUMN_LINE_X, 50)
             free = [c for c in candidates
                     if all(c + 470 <= low or c - 470 >= high for low, high in blocked)]
-            x = min(free, key=lambda c: abs(c - target))
+
+            def cost(c):
+                crossed = sum(1 for low, high in spans if low <= c <= high)
+                reach = max([abs(c - o) for o in own] or [0])
+                return crossed * CROSSING_LENGTH + reach
+
+            x = min(free, key=cost)
             self.line_x[net] = x
             terminals[index] = (net, x, y, side)
         self.height = max(body[3], channel_high) + PIXEL_MARGIN
@@ -967,11 +980,11 @@ def write_png(gds_path, png_path):
     view.max_hier()
     view.zoom_fit()
     png_path.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png_path), 1200, 900)
+    view.save_image(str(png_path), 1200, 640)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the pixel array and write its GDS.")
     parser.add_argument("--cells", type=Path, default=ROOT / "cells")
     parser.add_argument("--gds", type=Path, default=ROOT / "build/gds/pixel_array.gds")
     parser.add_argument("--png", type=Path)
