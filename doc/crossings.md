@@ -66,6 +66,18 @@ We reran the deck that signoff wrote, outside the tree, with the inner nodes of 
 
 The same deck with the largest time step cut from 20 ns to 1 ns, run to 12 us, ends the second request normally (9.793 us to 10.118 us, 325 ns). We take the fault to be a race in the request latch. The clear on `end` removes itself through the latch's own output: once `busy_n` rises, `ramp_en` falls, the ramp precharges `timing` and `end` is pulled back down within about 1 ns. A latch that has not completed its swing by then is left near its balance point, and Gear integration with 20 ns steps damps the regeneration that should take it off that point. A clear that lasts until `busy_n` has completed its swing would remove the race, and a step limit that resolves the latch would show it in the bench. The rows stay as they are.
 
+The whole 140 us run with the 1 ns limit meets both rows at this crossing, at a cost of 21 minutes on one core against under one. It was made outside signoff, from the deck that `signoff sim` wrote with `tran 2n 140u 0 1n` in place of `tran 2n 140u 0 20n`, then read with `python3 benches/pixel_post.py` and `SIGNOFF_DIR` set to its folder.
+
+| Figure | Unit | 20 ns limit (bench) | 1 ns limit |
+|---|---|---|---|
+| pixel.rate_khz | kHz | 76.68 | 113.5 |
+| pixel.delay_us | us | 8.939 | 0.2876 |
+| pixel.pd_reset_mv | mV | -29.33 | -30.59 |
+| pixel.req_low_ns, least and greatest | ns | 307.4 and 8992 | 325.5 and 325.8 |
+| pixel.pairing_errors | | 8 | 0 |
+
+The widths also move by up to 6% with the step limit, so the 20 ns figures of the other crossings carry that much uncertainty.
+
 ### Request width above the 600 ns aim at fast, hot, passives slow
 
 Both rows are met at this crossing, but the greatest request is 614.8 ns (10 pA), above the 300 ns to 600 ns that the request width is sized for. Between the two passive crossings the width moves by a factor of 2.0 (307.4 ns to 614.8 ns). That is about the spread expected from the resistor and a MIM capacitor together (1.8 to 2), so the MOS gate capacitance has not narrowed it at these two crossings.
