@@ -9,7 +9,7 @@ cpd pd vss 1.5f ; estimated wire
 * FIRING LATCH
 * fire_n is the only slow input and it reaches this stage alone. hold or the external
 * reset clears the latch and cuts both pull-ups, so a clear always wins over a set.
-xfire_pr fire_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xfire_pr fire_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, bounds the crowbar while hold rises
 xfire_pc fire_top hold fire_clear vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xfire_ps spike fire_n fire_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; set
 xfire_ph spike spike_n fire_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
@@ -46,7 +46,7 @@ xreset pd gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.25 as=0.25 p
 * REQUEST LATCH
 * Two NORs, set by fired and cleared by end or the external reset. A NOR cuts its own
 * pull-up, so the slowly rising end never fights a latch device.
-xbusy_pr busy_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xbusy_pr busy_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, bounds the crowbar while end rises
 xbusy_pc busy_top end busy_clear vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xbusy_ph busy busy_n busy_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xbusy_nc busy end vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
@@ -65,19 +65,21 @@ xhold_cap vss hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 
 
 * RAMP
 * The ramp rests precharged and its sink is switched, so it draws nothing between spikes.
-* Its switches follow busy_n through an inverter, so they move only once the request
-* latch has flipped. Driven by busy directly, the precharge began to conduct as end
-* pulled busy down and held timing at the trip point.
+* Its switches follow busy_n through an inverter, and the precharge is starved, so
+* end stays high for about 100 ns after the request latch starts to flip. A fast
+* precharge removed end within a nanosecond and left the latch at its balance point
+* (ss, 1.62 V, 0 C, passives low).
 xramp_en_p ramp_en busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xramp_en_n ramp_en busy_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-xramp_pre timing ramp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; precharge at rest
+xramp_pre timing ramp_en ramp_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; precharge at rest
+xramp_pre_s ramp_top vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 nA, keeps end high until the latch flips
 xramp_sw timing ramp_en ramp_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sink on during the request
 xramp_sink ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 40 nA ramp
-xramp_cap vss timing vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; gate capacitance, no MIM spread
+xramp_cap vss timing vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=1 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; gate capacitance, no MIM spread
 
 * END OF REQUEST
 xend_sw end_top busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on during the request
-xend_p end vbp end_top vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 180 nA sets the trip
+xend_p end vbp_s end_top vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 nA sets the trip and draws little
 xend_n end timing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; trips near its threshold
 
 * REQUEST
