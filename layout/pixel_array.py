@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -973,7 +974,7 @@ def write_png(gds_path, png_path):
 
     view = lay.LayoutView()
     view.load_layout(str(gds_path), True)
-    properties = Path(__import__("os").environ.get("PDK_ROOT", "/nonexistent")) \
+    properties = Path(os.environ.get("PDK_ROOT", "/nonexistent")) \
         / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     if properties.exists():
         view.load_layer_props(str(properties))
