@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, and again later from the specification alone. Each finding below was recomputed, the plan was fixed, and the fix is in the circuit or the logic. The last column names the bench or test of this tree that covers the case. Where the covering part is not built yet, the case stands in ``signoff/pending``.
+The plan was reviewed before any design work by reading and hand calculation, and again later from the specification alone. The first cut was reviewed on its landed tree with runs and waveforms, and the revised plan once more by reading. Each finding below was recomputed, the plan was fixed, and the fix is in the circuit or the logic. The last column names the bench or test of this tree that covers the case. Where the covering part is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,3 +51,31 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - medium
      - An ``array_scan`` run fires all 16 pixels in turn from staggered starting ``pd`` voltages, and every report that does not match the pixel that has just reset counts as an error.
      - row array_scan of ``signoff/pucsunspike.toml``
+   * - At 10 pA the one-shot and the reset read the slow starved-inverter output through their own thresholds. A 10 pA request was 128 ns or none under mismatch at slow, 225 ns at slow without it, and at ff, 1.62 V, 70 C one reset came with two requests.
+     - high
+     - One firing latch reads the comparator. The reset and the request latch follow its buffered output, and the request latch with its ramp alone sets the request width. The external reset clears both latches.
+     - rows request_low and pairing (1 nA, 100 pA and 10 pA in the ``pixel`` bench), pairing_mc in every ``pixel_mc`` sample at every corner, request_low_hot_low_supply and pairing_hot_low_supply
+   * - The request width was read at 1 nA only, and no bench compared resets with requests.
+     - medium
+     - Every single-pixel bench counts resets against requests of 250 ns to 1 us (``meas.pixel.pairing_errors``), and the ``pixel`` bench fires one pixel each at 100 pA and 10 pA.
+     - rows pairing and pairing_mc, ``tests/test_meas.py``
+   * - The -15 mV budget for ``pd`` after reset can't be met with the 2 um thick-oxide reset device that the dark end needs.
+     - low
+     - The budget is -60 mV. ``pixel.pd_reset_mv`` stays printed at every corner.
+     - ``pixel`` bench
+   * - A one-shot that rests precharged with its sink always on adds 0.75 uA at the fast corner and breaks the 5 uA row.
+     - high
+     - The ramp sink and the precharge are switched by the request latch, and the end and hold sources by its other output. No pixel stage but the comparator draws current at rest.
+     - row supply at every process corner
+   * - A request width of a bias current into a MIM capacitor moves by about 2 to 1 with the passives, to 240 ns at ss, 1.62 V, 0 C with passives low.
+     - medium
+     - The ramp runs on a MOS gate capacitance, and its end is a trip point that follows the supply, which partly tracks the resistor. The benches add the readout input to each line.
+     - request_low at the three corners, request_low of ``signoff/crossings.toml`` at the two passive crossings
+   * - Holding the reset for a whole 600 ns request leaves 2% on the rate row at slow.
+     - medium
+     - The ``hold`` node clears the firing latch 0.15 us to 0.25 us after the spike, while the request goes on.
+     - row rate_1n at every corner
+   * - signoff's ``at`` can't move the passives, and two more corners in the main configuration would run every row there.
+     - low
+     - The passive crossings are corners of ``signoff/crossings.toml`` with only the request and pairing rows. The fast, hot, low-supply crossing stays in the main configuration with ``at``.
+     - ``signoff/crossings.toml`` in CI

@@ -10,26 +10,30 @@ The pixel's request width is a ramp current into a MOS gate capacitance. The ram
 
 The two passive crossings can't be reached with `at`, which varies only supply, temperature and parameters, so they are corners of their own configuration. It holds the `pixel` bench with two rows, request_low (`pixel.req_low_ns`, 250 ns to 1000 ns) and pairing (`pixel.pairing_errors`, at most 0), and the `startup` bench for `signoff sim`. The fast, hot, low-supply crossing shares the fast corner's passives and is kept as rows of the main configuration.
 
-All figures are from the schematic with estimated wire loads. The array is not drawn yet, so none is extracted. Each run takes under a minute on one core.
+All figures are from the schematic with estimated wire loads. Each pixel run takes about two minutes on one core.
 
 ## Results
 
 ### Pixel (`pixel` bench)
 
-Pixel 5 is lit at 1 nA, pixel 10 at 100 pA and pixel 15 at 10 pA, each starting 20 mV below VTH.
+Pixel 5 is lit at 1 nA, pixel 10 at 100 pA and pixel 15 at 10 pA, each starting 20 mV below VTH. The figures are from the pixel with the starved ramp precharge, after the mend described below.
 
 | Figure | Unit | slow, cold, passives fast | fast, hot, low supply | fast, hot, passives slow |
 |---|---|---|---|---|
-| pixel.rate_khz | kHz | 76.68 (see below) | 115.7 | 115.4 |
-| pixel.delay_us | us | 8.939 (see below) | 0.2214 | 0.2528 |
-| pixel.pd_reset_mv | mV | -29.33 | -27.5 | -25.13 |
-| pixel.req_low_1n_ns | ns | 307.4 | 324.2 | 594.8 |
-| pixel.req_low_100p_ns | ns | 310.8 | 326.1 | 601.7 |
-| pixel.req_low_10p_ns | ns | 321 | 333.7 | 612.9 |
-| pixel.req_low_ns, least and greatest | ns | 307.4 and 8992 | 324.2 and 333.7 | 594.8 and 614.8 |
-| pixel.pairing_errors | | 8 | 0 | 0 |
+| pixel.rate_khz | kHz | 113.5 | 113.7 | 114.6 |
+| pixel.delay_us | us | 0.2887 | 0.2289 | 0.2555 |
+| pixel.pd_reset_mv | mV | -30.68 | -29.74 | -24.16 |
+| pixel.req_low_1n_ns | ns | 343.8 | 337 | 585.6 |
+| pixel.req_low_100p_ns | ns | 348.8 | 336.8 | 589.3 |
+| pixel.req_low_10p_ns | ns | 353.4 | 338 | 590.7 |
+| pixel.req_low_ns, least and greatest | ns | 343.8 and 356.8 | 336.8 and 343 | 585.6 and 593.3 |
+| pixel.pairing_errors | | 0 | 0 | 0 |
+
+The request width stays inside the 300 ns to 600 ns that it is sized for at every crossing. It moves by a factor of 1.73 between the two passive crossings, because the ramp current follows the poly resistor while the trip point of the end stage follows the supply.
 
 ### Bias (`startup` bench)
+
+These were run on the pixel before the mend. The bias cell did not change, and the pixels only load its lines with the external reset held.
 
 | Figure | Unit | slow, cold, passives fast | fast, hot, low supply | fast, hot, passives slow |
 |---|---|---|---|---|
@@ -38,49 +42,26 @@ Pixel 5 is lit at 1 nA, pixel 10 at 100 pA and pixel 15 at 10 pA, each starting 
 
 ### Commands
 
-Every command was run from the project root.
+Every command was run from the project root. The passive crossings of the pixel come from `signoff run signoff/crossings.toml`, which ended SIGNOFF PASS.
 
 | Block | Crossing | Command |
 |---|---|---|
-| pixel, pixel_array | slow, cold, passives fast | `signoff sim -j 1 --out build/cross/pixel_scpf signoff/crossings.toml pixel --corner slow_cold_passives_fast` |
-| pixel, pixel_array | fast, hot, low supply | `signoff sim -j 1 --out build/cross/pixel_ffl signoff/pucsunspike.toml pixel --corner fast --at vdd=1.62 --at temp=70` |
-| pixel, pixel_array | fast, hot, passives slow | `signoff sim -j 1 --out build/cross/pixel_fhps signoff/crossings.toml pixel --corner fast_hot_passives_slow` |
-| bias | slow, cold, passives fast | `signoff sim -j 1 --out build/cross/startup_scpf signoff/crossings.toml startup --corner slow_cold_passives_fast` |
-| bias | fast, hot, low supply | `signoff sim -j 1 --out build/cross/startup_ffl signoff/pucsunspike.toml startup --corner fast --at vdd=1.62 --at temp=70` |
-| bias | fast, hot, passives slow | `signoff sim -j 1 --out build/cross/startup_fhps signoff/crossings.toml startup --corner fast_hot_passives_slow` |
+| pixel, pixel_array | slow, cold, passives fast | `signoff run signoff/crossings.toml` |
+| pixel, pixel_array | fast, hot, low supply | `signoff sim signoff/pucsunspike.toml pixel --corner fast --at vdd=1.62 --at temp=70` |
+| pixel, pixel_array | fast, hot, passives slow | `signoff run signoff/crossings.toml` |
+| bias | slow, cold, passives fast | `signoff sim signoff/crossings.toml startup --corner slow_cold_passives_fast` |
+| bias | fast, hot, low supply | `signoff sim signoff/pucsunspike.toml startup --corner fast --at vdd=1.62 --at temp=70` |
+| bias | fast, hot, passives slow | `signoff sim signoff/crossings.toml startup --corner fast_hot_passives_slow` |
 
-`signoff run -j 2 -v signoff/crossings.toml` gave the same pixel figures at both passive crossings and the verdict SIGNOFF FAIL, with both rows missed at `slow_cold_passives_fast` and met at `fast_hot_passives_slow`.
-
-## Misses
+## Mended at a crossing
 
 ### Request held for 9 us at slow, cold, passives fast
 
-Both rows miss at this crossing. The 1 nA pixel resets every 8.66 us to 8.75 us (reset gate rising at 0.965, 9.719, 18.385, 27.045 and 35.711 us), but its request lines fall only at 0.965, 9.719 and 27.045 us. The first request is 307 ns wide. The second and the fourth stay low until about 0.33 us after the following reset, 8992 ns in all, and the resets at 18.385 us and 35.711 us have no request of their own. This gives the 8 pairing errors (four on each line). The rate and the delay are read from the falls of the request line, so they are wrong here as well. The reset gate gives about 115 kHz.
+The first run of this crossing missed both rows. The 1 nA pixel reset every 8.7 us, but two of its requests stayed low for 8992 ns, until after the following reset, and the resets in between had no request of their own (8 pairing errors).
 
-We reran the deck that signoff wrote, outside the tree, with the inner nodes of pixel 5 saved:
+With the inner nodes of pixel 5 saved, the waveforms showed the request latch left at its balance point (`busy` 0.763 V, `busy_n` 0.760 V). The clear on `end` removed itself through the latch's own output. Once `busy_n` began to rise, `ramp_en` fell, the precharge pulled `timing` up within a nanosecond and `end` fell before the latch had completed its swing. With a 1 ns step limit the same deck passed, so the fault was a race that the bench's 20 ns steps exposed.
 
-- At 9.966 us `timing` has fallen to 0.66 V and `end` has risen to 0.27 V, with `busy` still at 1.62 V.
-- One time step of 8.8 ns later (9.975 us) the request latch sits at `busy` 0.72 V and `busy_n` 0.79 V. By 10.0 us it has settled at `busy` 0.763 V and `busy_n` 0.760 V.
-- `ramp_en` rests at 0.90 V, so the ramp's precharge and sink both conduct. `timing` stays at 1.50 V, which holds `end` at 0 V, and nothing clears the latch until the next spike sets it at 18.38 us.
-- The 100 pA and 10 pA pixels fire once each at this crossing and their requests end normally (310.8 ns and 321 ns).
-
-The same deck with the largest time step cut from 20 ns to 1 ns, run to 12 us, ends the second request normally (9.793 us to 10.118 us, 325 ns). We take the fault to be a race in the request latch. The clear on `end` removes itself through the latch's own output: once `busy_n` rises, `ramp_en` falls, the ramp precharges `timing` and `end` is pulled back down within about 1 ns. A latch that has not completed its swing by then is left near its balance point, and Gear integration with 20 ns steps damps the regeneration that should take it off that point. A clear that lasts until `busy_n` has completed its swing would remove the race, and a step limit that resolves the latch would show it in the bench. The rows stay as they are.
-
-The whole 140 us run with the 1 ns limit meets both rows at this crossing, at a cost of 21 minutes on one core against under one. It was made outside signoff, from the deck that `signoff sim` wrote with `tran 2n 140u 0 1n` in place of `tran 2n 140u 0 20n`, then read with `python3 benches/pixel_post.py` and `SIGNOFF_DIR` set to its folder.
-
-| Figure | Unit | 20 ns limit (bench) | 1 ns limit |
-|---|---|---|---|
-| pixel.rate_khz | kHz | 76.68 | 113.5 |
-| pixel.delay_us | us | 8.939 | 0.2876 |
-| pixel.pd_reset_mv | mV | -29.33 | -30.59 |
-| pixel.req_low_ns, least and greatest | ns | 307.4 and 8992 | 325.5 and 325.8 |
-| pixel.pairing_errors | | 8 | 0 |
-
-The widths also move by up to 6% with the step limit, so the 20 ns figures of the other crossings carry that much uncertainty.
-
-### Request width above the 600 ns aim at fast, hot, passives slow
-
-Both rows are met at this crossing, but the greatest request is 614.8 ns (10 pA), above the 300 ns to 600 ns that the request width is sized for. Between the two passive crossings the width moves by a factor of 2.0 (307.4 ns to 614.8 ns). That is about the spread expected from the resistor and a MIM capacitor together (1.8 to 2), so the MOS gate capacitance has not narrowed it at these two crossings.
+The precharge is now starved at 20 nA from `vbp_s`, so `end` stays high for about 100 ns after the latch starts to flip, and the latch always completes. At the default reltol a 10 pA run at ff, 1.98 V, 70 C also flipped the latch within one 8 ns step with no input moving, so every configuration now runs at reltol 1e-4. The table above is from the mended pixel at 20 ns steps.
 
 ## Runs not made
 

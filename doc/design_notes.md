@@ -50,3 +50,59 @@ Each note gives what failed, its cause, its fix and the run that showed it. Ever
 - Cause: the post script took every fall of `pd` through one 0.125 V level as a reset. A slowly rising `pd10` was kicked back across that level by a neighbour's reset, which counted as a reset of pixel 10 ahead of the neighbour's report.
 - Fix: a reset is a fall below VTH/4 after a rise above 3/4 VTH, or from a start above 3/4 VTH. The scan then gave 0 at tt, slow and fast in the CI run.
 - Run: `signoff sim` of the `array_scan` bench at the slow corner.
+
+## The firing decision split at 10 pA
+
+- Failed: in `pixel_mc` at slow, seed 1, `pd` reset three times in 3.2 ms while the request line pulsed once (128 ns) and then never crossed half supply. Without mismatch the 10 pA request was 225 ns at slow, and at ff, 1.62 V, 70 C one reset came with two requests.
+- Cause: the one-shot's precharge and the spike inverter each read the slowly moving starved-inverter output through their own thresholds.
+- Fix: one firing latch, set by `fire_n` and cleared by `hold`, is the only stage that reads the comparator. The reset and the request latch both follow its buffered output `fired`, and the request latch with its ramp alone sets the request width.
+- Run: `signoff sim signoff/pucsunspike.toml pixel_mc --corner slow --samples 8` (8 samples, 0 pairing errors, sigma/mean 0.016 at 1 nA).
+
+## A half-set firing latch started the reset
+
+- Failed: at ff, 1.62 V, 70 C and 10 pA the first cut of the latch rose only to 0.73 V, the reset gate reached 1.19 V for 15 ns, `pd` fell to -56 mV and no request followed.
+- Cause: the reset NOR read `spike` directly and tripped below the latch's own inverter, so `pd` fell and the set input was gone before the latch had flipped.
+- Fix: nothing outside the latch reads its nodes. The NOR and the request latch read `fired`, an inverter on `spike_n`, which moves only once the latch's loop has taken over.
+- Run: a single-pixel 10 pA deck through `signoff sim` at the fast corner with `--at vdd=1.62`, outside the tree.
+
+## The ramp stalled at its trip point
+
+- Failed: the request latch never cleared. `timing` stopped near 0.6 V and `end` near 0.8 V, with the request held for the rest of the run.
+- Cause: the precharge pfet was driven by `busy`. As `end` began to pull `busy` down, the precharge conducted and lifted `timing`, which pulled `end` back, a negative loop stronger than the latch.
+- Fix: the ramp switches follow `busy_n` through an inverter, so they move only once the latch has flipped.
+- Run: a single-pixel deck at tt through `signoff sim`, outside the tree.
+
+## Metastable latches after the operating point
+
+- Failed: at slow with the external reset low at time zero, the operating point put the request latch at 0.76 V on both sides and the request line stayed low for 8 us.
+- Cause: the latches are symmetric, and the operating point can land on their balance point.
+- Fix: the external reset clears both latches as well as `pd`, so a reset leaves the pixel fully defined and silent. Benches that start with the reset low give the latches and `pd` initial conditions.
+- Run: `signoff sim` of a single-pixel deck at the slow corner, outside the tree.
+
+## A latch flipped within one time step
+
+- Failed: `linearity` at fast gave 2 pairing errors at 10 pA. A request started with no reset, 320 ns ahead of the real firing.
+- Cause: numerical. At the default reltol one 8 ns Gear step carried the request latch from 0 V to 1.95 V with no input moving. At reltol 1e-4 the same deck, at 200 ns and at 20 ns step limits, gave three clean firings.
+- Fix: reltol 1e-4 in every configuration. The pixel bench takes about twice as long (115 s at tt).
+- Run: a 3.2 ms single-pixel deck at 10 pA through `signoff sim` at the fast corner, outside the tree.
+
+## The request latch stopped at its balance point
+
+- Failed: at ss, 1.62 V, 0 C with passives low, two 1 nA requests lasted 8992 ns and two resets had no request (crossing run of `signoff/crossings.toml`).
+- Cause: the end of the ramp removed itself. Once `busy_n` began to rise, the precharge pulled `timing` up within a nanosecond and `end` fell before the latch had completed its swing.
+- Fix: the precharge is starved at 20 nA, so `end` holds for about 100 ns after the latch starts to flip. Both rows were then met at both passive crossings (`signoff run signoff/crossings.toml`).
+- Run: `signoff run signoff/crossings.toml`.
+
+## Supply current at the fast process
+
+- Failed: `supply.idd_ua` was 5.48 uA at ff, 1.8 V, 27 C (row 5 uA), after the end stage's pull-up was cut from 180 nA to 20 nA.
+- Cause: the slower `end` and `hold` edges left the clear inputs of both latches half on for tens of nanoseconds, with their pull-up chains of minimum devices fully on.
+- Fix: one pfet of L 2 um in each pull-up chain bounds that crowbar to a few microamps. The figure became 4.94 uA, within 1.2% of the row.
+- Run: `signoff sim signoff/pucsunspike.toml supply --corner fast`.
+
+## A false set of the firing latch as its clear was released
+
+- Failed: `pairing_mc` gave 2 at fast, sample 26 of 30. At 10 pA a second reset came 385 ns after the first, with no request of its own (`signoff run signoff/pucsunspike.toml`).
+- Cause: as the request ended, `hold` was emptied within a nanosecond. The firing latch's pull-up chain turned on at once and its charge kicked `spike` to 0.87 V, while the latch's low side is held by a starved 170 nA path only. The latch flipped with `fire_n` at the supply.
+- Fix: `hold` is emptied through a 170 nA sink over about 35 ns, so the restoring current keeps pace. The same sample then gave three resets and three requests, and all 26 samples of the rerun were clean.
+- Run: the 10 pA part of `pixel_mc` with the pixel's inner nodes saved, through `signoff sim --corner fast --samples 26`, outside the tree.
