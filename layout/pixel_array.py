@@ -509,7 +509,7 @@ class Block:
     """
 
     def __init__(self, lower, upper=None, through=(), width=None, left=0, extra=None,
-                 order=None, nets=None, quiet=()):
+                 order=None, nets=None, quiet=(), outer=False):
         self.lower = lower
         self.upper = upper
         self.through = set(through)
@@ -519,37 +519,60 @@ class Block:
         self.order = order
         self.nets = nets
         self.quiet = set(quiet)
+        self.outer = outer
 
     def build(self):
         shapes = Shapes()
         lower_shapes, lower_terms = self.lower.draw()
         upper_shapes, upper_terms = self.upper.draw() if self.upper else (Shapes(), [])
-
         lower_box = lower_shapes.bbox()
-        lower_y = PIXEL_MARGIN - lower_box[1]
+        terminals = [(net, x + self.left, y, "lower") for net, x, y, _ in lower_terms]
+        terminals += [(net, x, y, kind) for net, x, y, kind in self.extra]
+
+        # A net that only one row reaches runs on its far side, so that the channel holds
+        # only the nets of both rows and no strap crosses a track that it need not.
+        below, above = [], []
+        if self.outer:
+            sides = {}
+            for net, _, _, side in terminals:
+                sides.setdefault(net, set()).add(side)
+            for net, _, _, _ in upper_terms:
+                sides.setdefault(net, set()).add("upper")
+            below = [n for n, s in sides.items() if s <= {"lower", "line"} and "lower" in s]
+            above = [n for n, s in sides.items() if s == {"upper"}]
+            everything = terminals + [(n, x + self.left, 0, "upper") for n, x, _, _ in upper_terms]
+            below = self.outer_order(below, everything)
+            above = self.outer_order(above, everything)
+
+        self.track_y = {}
+        y = self.stack(list(reversed(below)), PIXEL_MARGIN + TRACK // 2)
+        row_low = y - TRACK // 2 + ROW_TO_CHANNEL if below else PIXEL_MARGIN
+        lower_y = row_low - lower_box[1]
         shapes.place(lower_shapes, self.left, lower_y)
         if any(land != "met1" for _, _, _, land in lower_terms):
             raise ValueError("the lower row reaches its tracks on met2 alone")
-        terminals = [(net, x + self.left, y + lower_y, "lower") for net, x, y, _ in lower_terms]
-        terminals += [(net, x, y, kind) for net, x, y, kind in self.extra]
+        terminals = [(net, x, y + lower_y, side) if side == "lower" else (net, x, y, side)
+                     for net, x, y, side in terminals]
 
         # Tracks, with a free slot beside each quiet net
-        nets = self.nets or self.track_order(terminals, upper_terms)
+        nets = self.nets or self.track_order(
+            [t for t in terminals if t[0] not in below],
+            [t for t in upper_terms if t[0] not in above])
         channel_low = lower_y + lower_box[3] + ROW_TO_CHANNEL
-        self.track_y = {}
-        y = channel_low + TRACK // 2
-        for index, net in enumerate(nets):
-            if index and (net in self.quiet or nets[index - 1] in self.quiet):
-                y += TRACK
-            self.track_y[net] = y
-            y += TRACK
+        y = self.stack(nets, channel_low + TRACK // 2)
         channel_high = y - TRACK // 2
 
+        top = channel_high
         if self.upper:
-            upper_y = channel_high + ROW_TO_CHANNEL + upper_shapes.bbox()[3]
+            upper_box = upper_shapes.bbox()
+            upper_y = channel_high + ROW_TO_CHANNEL + upper_box[3]
             shapes.place(upper_shapes, self.left, upper_y, flip=True)
             terminals += [(net, x + self.left, upper_y - y, "upper" if land == "met1" else "upper4")
                           for net, x, y, land in upper_terms]
+            top = upper_y - upper_box[1]
+            if above:
+                y = self.stack(above, top + ROW_TO_CHANNEL + TRACK // 2)
+                top = y - TRACK // 2
         body = shapes.bbox()
         self.width = self.fixed_width or body[2] + PIXEL_MARGIN
 
@@ -584,7 +607,7 @@ class Block:
             x = min(free, key=cost)
             self.line_x[net] = x
             terminals[index] = (net, x, y, side)
-        self.height = max(body[3], channel_high) + PIXEL_MARGIN
+        self.height = max(body[3], top) + PIXEL_MARGIN
 
         # Straps
         # Both gates of a matched pair get straps of one length, the nearer one running
@@ -599,8 +622,14 @@ class Block:
             ty = self.track_y[net]
             end = ty
             if net in depth:
-                end = depth[net][0] if side in ("upper", "upper4") else depth[net][1]
-            if side == "lower":
+                end = depth[net][1] if ty > y else depth[net][0]
+            if side == "lower" and ty < y:
+                shapes.square("via1", x, y, 75)
+                shapes.add("met2", x - 160, y - 185, x + 160, y + 160)
+                shapes.add("met2", x - STRAP2_WIDTH // 2, end - 185, x + STRAP2_WIDTH // 2, y)
+                shapes.add("met2", x - 160, ty - 185, x + 160, ty + 185)
+                shapes.square("via2", x, ty, 100)
+            elif side == "lower":
                 shapes.square("via1", x, y, 75)
                 shapes.add("met2", x - 160, y - 160, x + 160, y + 185)
                 shapes.add("met2", x - STRAP2_WIDTH // 2, y, x + STRAP2_WIDTH // 2, end + 185)
@@ -614,7 +643,10 @@ class Block:
                     shapes.add("met3", x - 190, y - 190, x + 190, y + 550)
                     shapes.square("via3", x, y, 100)
                     shapes.add("met4", x - 170, y - 170, x + 170, y + 170)
-                shapes.add("met4", x - STRAP4_WIDTH // 2, end - 170, x + STRAP4_WIDTH // 2, y)
+                if ty > y:
+                    shapes.add("met4", x - STRAP4_WIDTH // 2, y, x + STRAP4_WIDTH // 2, end + 170)
+                else:
+                    shapes.add("met4", x - STRAP4_WIDTH // 2, end - 170, x + STRAP4_WIDTH // 2, y)
                 shapes.add("met4", x - 170, ty - 170, x + 170, ty + 170)
                 shapes.square("via3", x, ty, 100)
             elif side == "line":
@@ -638,6 +670,34 @@ class Block:
         self.shapes = shapes
         self.terminals = terminals
         return shapes
+
+    def stack(self, nets, y):
+        """Give each net a track from y upward, with a free slot beside each quiet net."""
+        for index, net in enumerate(nets):
+            if index and (net in self.quiet or nets[index - 1] in self.quiet):
+                y += TRACK
+            self.track_y[net] = y
+            y += TRACK
+        return y
+
+    def outer_order(self, nets, terminals):
+        """Order the tracks on the far side of a row, nearest the row first.
+
+        The strap of a farther net crosses every nearer track under it, so nets with
+        many terminals on a short track go nearest, and a quiet net counts three times.
+        """
+        def key(net):
+            xs = [x for n, x, _, _ in terminals if n == net and x is not None]
+            span = (self.fixed_width or 0) if net in self.through else 0
+            span = max(span, max(xs) - min(xs) + 600, 800)
+            return (-len(xs) * (3 if net in self.quiet else 1) / span, net)
+
+        nets = sorted(nets, key=key)
+        for first, second in self.order or []:
+            if first in nets and second in nets:
+                nets.remove(second)
+                nets.insert(nets.index(first) + 1, second)
+        return nets
 
     def track_order(self, lower_terms, upper_terms):
         """Order the tracks for the least strap length.
@@ -814,12 +874,12 @@ def build(netlist_dir, gds_path, png_path=None):
                 quiet.add(net)
     column_port = pixel.ports[column_index]
     probe = Block(lower, upper, extra=[(column_port, None, 0, "line")],
-                  left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet)
+                  left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet, outer=True)
     probe.build()
     pixel_width = 100 * math.ceil(probe.width / 100)
     pixel_block = Block(lower, upper, through=shared + [ROW_PORT],
                   extra=[(column_port, None, 0, "line")],
-                  width=pixel_width, left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet)
+                  width=pixel_width, left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet, outer=True)
     pixel_shapes = pixel_block.build()
     pixel_height = 100 * math.ceil(pixel_block.height / 100)
     column_x = pixel_block.line_x[column_port]
