@@ -60,6 +60,9 @@ FINGER_MAX = 2000
 PIXEL_MARGIN = 1000
 COLUMN_LINE_X = 700   # column line inside the pixel
 CROSSING_LENGTH = 500 # track length as costly as one met4 line crossing a track
+STRAP_STEP_COST = 0.6 # one track pitch of strap, against 2 for a crossing of two plain nets
+ROW_STEPS = 6         # a strap over its own row to the far side, in track pitches
+LOWER_ROW, UPPER_ROW = "<lower row>", "<upper row>"
 BUS_PITCH = 1000
 BUS_WIDTH = 500
 
@@ -74,6 +77,10 @@ ROW_PORT = "row_n"
 # Nets kept a free track away from their neighbours: the pixel's own pins and the row
 # line are added to these.
 QUIET_NETS = [("comparator", "ota")]
+# Nets whose load sets the pixel's speed, and how much more a crossing on them counts
+WEIGHTED_NETS = {("comparator", "ota"): 4, ("pixel", "pd"): 4, ("pixel", "hold"): 4,
+                 ("pixel", "end"): 4, ("pixel", "busy"): 4, ("pixel", "timing"): 4,
+                 ("pixel", "row_n"): 2, ("pixel", "col_n"): 2}
 COLUMN_PORT = "col_n"
 
 
@@ -509,7 +516,7 @@ class Block:
     """
 
     def __init__(self, lower, upper=None, through=(), width=None, left=0, extra=None,
-                 order=None, nets=None, quiet=(), outer=False):
+                 order=None, nets=None, quiet=(), outer=False, weights=None):
         self.lower = lower
         self.upper = upper
         self.through = set(through)
@@ -520,6 +527,7 @@ class Block:
         self.nets = nets
         self.quiet = set(quiet)
         self.outer = outer
+        self.weights = weights or {}
 
     def build(self):
         shapes = Shapes()
@@ -529,8 +537,8 @@ class Block:
         terminals = [(net, x + self.left, y, "lower") for net, x, y, _ in lower_terms]
         terminals += [(net, x, y, kind) for net, x, y, kind in self.extra]
 
-        # A net that only one row reaches runs on its far side, so that the channel holds
-        # only the nets of both rows and no strap crosses a track that it need not.
+        # A net that only one row reaches may run on the far side of that row, so that it
+        # crosses none of the channel's tracks.
         below, above = [], []
         if self.outer:
             sides = {}
@@ -541,11 +549,36 @@ class Block:
             below = [n for n, s in sides.items() if s <= {"lower", "line"} and "lower" in s]
             above = [n for n, s in sides.items() if s == {"upper"}]
             everything = terminals + [(n, x + self.left, 0, "upper") for n, x, _, _ in upper_terms]
-            below = self.outer_order(below, everything)
-            above = self.outer_order(above, everything)
+            channel = self.track_order([t for t in terminals if t[0] not in below],
+                                       [t for t in upper_terms if t[0] not in above])
+            order = (self.outer_order(below, everything)[::-1] + [LOWER_ROW] + channel
+                     + [UPPER_ROW] + self.outer_order(above, everything))
+            straps = [(n, x, "lower") for n, x, _, side in terminals if side == "lower"]
+            straps += [(n, x + self.left, "upper") for n, x, _, _ in upper_terms]
+            order = self.arrange(order, straps)
+            for first, second in self.order or []:
+                if first in order and second in order:
+                    order.remove(second)
+                    farther = order.index(first) > order.index(UPPER_ROW)
+                    order.insert(order.index(first) + (1 if farther else 0), second)
+            low, high = order.index(LOWER_ROW), order.index(UPPER_ROW)
+            below, self.nets, above = order[:low][::-1], order[low + 1:high], order[high + 1:]
 
         self.track_y = {}
-        y = self.stack(list(reversed(below)), PIXEL_MARGIN + TRACK // 2)
+        self.pull = {}
+        self.reach = {}
+        for net, x, _, side in terminals:
+            if x is None:
+                self.reach[net] = None
+            elif side == "lower":
+                self.pull[net] = self.pull.get(net, 0) - 1
+            if self.reach.get(net, 0) is not None and x is not None:
+                self.reach.setdefault(net, []).append(x)
+        for net, x, _, _ in upper_terms:
+            self.pull[net] = self.pull.get(net, 0) + 1
+            if self.reach.get(net, 0) is not None:
+                self.reach.setdefault(net, []).append(x + self.left)
+        y = self.stack(list(reversed(below)), PIXEL_MARGIN + TRACK // 2, up=True)
         row_low = y - TRACK // 2 + ROW_TO_CHANNEL if below else PIXEL_MARGIN
         lower_y = row_low - lower_box[1]
         shapes.place(lower_shapes, self.left, lower_y)
@@ -555,9 +588,7 @@ class Block:
                      for net, x, y, side in terminals]
 
         # Tracks, with a free slot beside each quiet net
-        nets = self.nets or self.track_order(
-            [t for t in terminals if t[0] not in below],
-            [t for t in upper_terms if t[0] not in above])
+        nets = self.nets or self.track_order(terminals, upper_terms)
         channel_low = lower_y + lower_box[3] + ROW_TO_CHANNEL
         y = self.stack(nets, channel_low + TRACK // 2)
         channel_high = y - TRACK // 2
@@ -571,7 +602,7 @@ class Block:
                           for net, x, y, land in upper_terms]
             top = upper_y - upper_box[1]
             if above:
-                y = self.stack(above, top + ROW_TO_CHANNEL + TRACK // 2)
+                y = self.stack(above, top + ROW_TO_CHANNEL + TRACK // 2, up=False)
                 top = y - TRACK // 2
         body = shapes.bbox()
         self.width = self.fixed_width or body[2] + PIXEL_MARGIN
@@ -671,14 +702,55 @@ class Block:
         self.terminals = terminals
         return shapes
 
-    def stack(self, nets, y):
-        """Give each net a track from y upward, with a free slot beside each quiet net."""
-        for index, net in enumerate(nets):
-            if index and (net in self.quiet or nets[index - 1] in self.quiet):
+    def stack(self, nets, y, up=None):
+        """Give each net a track from y upward, in the order given, with a free slot
+        beside each quiet net.
+
+        In the pixel, nets whose tracks don't overlap share a slot: each net drops to
+        the lowest slot above the overlapping nets before it, and then rises as far as
+        the nets after it allow if its straps come from above (up True, or more upper
+        terminals in the channel, where up is None). Overlapping nets keep their order,
+        so no strap crosses a track that it did not cross before.
+        """
+        if not self.outer:
+            for index, net in enumerate(nets):
+                if index and (net in self.quiet or nets[index - 1] in self.quiet):
+                    y += TRACK
+                self.track_y[net] = y
                 y += TRACK
-            self.track_y[net] = y
-            y += TRACK
-        return y
+            return y
+
+        def extent(net):
+            xs = self.reach.get(net)
+            if net in self.through or not xs:
+                return (-math.inf, math.inf)
+            low, high = min(xs) - 300, max(xs) + 300
+            if high - low < 800:
+                middle = (low + high) / 2
+                low, high = middle - 400, middle + 400
+            return (low - 200, high + 200)
+
+        spans = {net: extent(net) for net in nets}
+
+        def gap(first, second):
+            if spans[first][1] <= spans[second][0] or spans[second][1] <= spans[first][0]:
+                return None
+            return 2 if first in self.quiet or second in self.quiet else 1
+
+        slot = {}
+        for index, net in enumerate(nets):
+            steps = [slot[m] + gap(m, net) for m in nets[:index] if gap(m, net)]
+            slot[net] = max(steps, default=0)
+        height = max(slot.values(), default=-1) + 1
+        for index in reversed(range(len(nets))):
+            net = nets[index]
+            rise = up if up is not None else self.pull.get(net, 0) > 0
+            if rise:
+                steps = [slot[m] - gap(net, m) for m in nets[index + 1:] if gap(net, m)]
+                slot[net] = min(steps, default=height - 1)
+        for net in nets:
+            self.track_y[net] = y + slot[net] * TRACK
+        return y + height * TRACK
 
     def outer_order(self, nets, terminals):
         """Order the tracks on the far side of a row, nearest the row first.
@@ -692,12 +764,58 @@ class Block:
             span = max(span, max(xs) - min(xs) + 600, 800)
             return (-len(xs) * (3 if net in self.quiet else 1) / span, net)
 
-        nets = sorted(nets, key=key)
-        for first, second in self.order or []:
-            if first in nets and second in nets:
-                nets.remove(second)
-                nets.insert(nets.index(first) + 1, second)
-        return nets
+        return sorted(nets, key=key)
+
+    def arrange(self, order, straps):
+        """Improve a bottom-to-top order of tracks and the two rows by moving one net at a time.
+
+        straps are (net, x, row). A strap runs from its row to its own track and crosses
+        every track between them whose span covers it, and never the other row. A crossing
+        counts the weights of both nets, every pitch of strap STRAP_STEP_COST times the
+        weight of its own net, and a strap over its own row ROW_STEPS pitches.
+        """
+        spans = {}
+        for net in order:
+            xs = [x for n, x, _ in straps if n == net]
+            if net in self.through:
+                spans[net] = (-math.inf, math.inf)
+            elif xs:
+                spans[net] = (min(xs) - 300, max(xs) + 300)
+        weight = {net: self.weights.get(net, 1) for net in order}
+        items = []
+        for net, x, row in straps:
+            covers = {n for n, (low, high) in spans.items() if n != net and low <= x <= high}
+            items.append((net, row, covers))
+
+        def cost(trial):
+            index = {n: i for i, n in enumerate(trial)}
+            low, high = index[LOWER_ROW], index[UPPER_ROW]
+            total = 0.0
+            for net, row, covers in items:
+                k = index[net]
+                mark = low if row == "lower" else high
+                if k < low and row == "upper" or k > high and row == "lower":
+                    return math.inf
+                steps = 0 if low < k < high else ROW_STEPS
+                passed = trial[k + 1:mark] if k < mark else trial[mark + 1:k]
+                total += STRAP_STEP_COST * weight[net] * (len(passed) + steps)
+                for other in covers.intersection(passed):
+                    total += weight[net] + weight[other]
+            return total
+
+        order = list(order)
+        best = cost(order)
+        improved = True
+        while improved:
+            improved = False
+            for net in [n for n in order if n not in (LOWER_ROW, UPPER_ROW)]:
+                rest = [n for n in order if n != net]
+                for position in range(len(rest) + 1):
+                    trial = rest[:position] + [net] + rest[position:]
+                    value = cost(trial)
+                    if value < best - 1e-9:
+                        order, best, improved = trial, value, True
+        return order
 
     def track_order(self, lower_terms, upper_terms):
         """Order the tracks for the least strap length.
@@ -872,14 +990,24 @@ def build(netlist_dir, gds_path, png_path=None):
         for node, net in zip(device.nodes, (device.drain, device.gate, device.source, device.bulk)):
             if (device.parent, node) in QUIET_NETS:
                 quiet.add(net)
+    weights = {}
+    for device in devices:
+        if device.kind == "mim":
+            continue
+        for node, net in zip(device.nodes, (device.drain, device.gate, device.source, device.bulk)):
+            weights[net] = max(weights.get(net, 1), WEIGHTED_NETS.get((device.parent, node), 1))
+    weights[ROW_PORT] = WEIGHTED_NETS.get((PIXEL_CELL, ROW_PORT), 1)
+    weights[COLUMN_PORT] = WEIGHTED_NETS.get((PIXEL_CELL, COLUMN_PORT), 1)
     column_port = pixel.ports[column_index]
     probe = Block(lower, upper, extra=[(column_port, None, 0, "line")],
-                  left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet, outer=True)
+                  left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet, outer=True,
+                  weights=weights)
     probe.build()
     pixel_width = 100 * math.ceil(probe.width / 100)
     pixel_block = Block(lower, upper, through=shared + [ROW_PORT],
                   extra=[(column_port, None, 0, "line")],
-                  width=pixel_width, left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet, outer=True)
+                  width=pixel_width, left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet, outer=True,
+                  weights=weights)
     pixel_shapes = pixel_block.build()
     pixel_height = 100 * math.ceil(pixel_block.height / 100)
     column_x = pixel_block.line_x[column_port]
