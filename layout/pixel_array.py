@@ -848,8 +848,20 @@ def nets_of(finger):
     return finger.nets
 
 
-def order_by_nets(rows, ignored, passes=8):
-    """Sort the fingers of every free group by the mean place of the nets they touch."""
+def net_weights(devices):
+    weights = {}
+    for device in devices:
+        if device.kind == "mim":
+            continue
+        for node, net in zip(device.nodes, (device.drain, device.gate, device.source, device.bulk)):
+            weights[net] = max(weights.get(net, 1), WEIGHTED_NETS.get((device.parent, node), 1))
+    for port in (ROW_PORT, COLUMN_PORT):
+        weights[port] = WEIGHTED_NETS.get((PIXEL_CELL, port), 1)
+    return weights
+
+
+def order_by_nets(rows, ignored, weights, passes=8):
+    """Sort the fingers of every free group by the weighted mean place of the nets they touch."""
     for _ in range(passes):
         places = {}
         for row in rows:
@@ -862,8 +874,10 @@ def order_by_nets(rows, ignored, passes=8):
         centre = {net: sum(xs) / len(xs) for net, xs in places.items()}
 
         def key(finger):
-            xs = [centre[n] for n in nets_of(finger) if n in centre]
-            return sum(xs) / len(xs) if xs else finger.row_x
+            pairs = [(centre[n], weights.get(n, 1)) for n in nets_of(finger) if n in centre]
+            if not pairs:
+                return finger.row_x
+            return sum(x * w for x, w in pairs) / sum(w for _, w in pairs)
 
         for row in rows:
             for group in row.groups:
@@ -915,9 +929,10 @@ def pixel_rows(devices, ignored=()):
     if capacitors:
         upper.append(Group("capacitors", "mim", None, capacitors, fixed=True))
     lower_row, upper_row = Row(lower, True), Row(upper, False)
-    order_by_nets([lower_row, upper_row], set(ignored))
+    weights = net_weights(devices)
+    order_by_nets([lower_row, upper_row], set(ignored), weights)
     balance(lower_row, upper_row)
-    order_by_nets([lower_row, upper_row], set(ignored))
+    order_by_nets([lower_row, upper_row], set(ignored), weights)
     return lower_row, upper_row, order
 
 
@@ -990,14 +1005,7 @@ def build(netlist_dir, gds_path, png_path=None):
         for node, net in zip(device.nodes, (device.drain, device.gate, device.source, device.bulk)):
             if (device.parent, node) in QUIET_NETS:
                 quiet.add(net)
-    weights = {}
-    for device in devices:
-        if device.kind == "mim":
-            continue
-        for node, net in zip(device.nodes, (device.drain, device.gate, device.source, device.bulk)):
-            weights[net] = max(weights.get(net, 1), WEIGHTED_NETS.get((device.parent, node), 1))
-    weights[ROW_PORT] = WEIGHTED_NETS.get((PIXEL_CELL, ROW_PORT), 1)
-    weights[COLUMN_PORT] = WEIGHTED_NETS.get((PIXEL_CELL, COLUMN_PORT), 1)
+    weights = net_weights(devices)
     column_port = pixel.ports[column_index]
     probe = Block(lower, upper, extra=[(column_port, None, 0, "line")],
                   left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet, outer=True,
