@@ -60,6 +60,8 @@ FINGER_MAX = 2000
 PIXEL_MARGIN = 1000
 COLUMN_LINE_X = 700   # column line inside the pixel
 CROSSING_LENGTH = 500 # track length as costly as one met4 line crossing a track
+UNDER_WEIGHT = 0.25   # track length as costly as 1 nm of line over lower metal
+ROW_LINE_SLOTS = 3    # free slots on each side of the row line
 STRAP_STEP_COST = 0.6 # one track pitch of strap, against 2 for a crossing of two plain nets
 ROW_STEPS = 6         # a strap over its own row to the far side, in track pitches
 LOWER_ROW, UPPER_ROW = "<lower row>", "<upper row>"
@@ -516,7 +518,7 @@ class Block:
     """
 
     def __init__(self, lower, upper=None, through=(), width=None, left=0, extra=None,
-                 order=None, nets=None, quiet=(), outer=False, weights=None):
+                 order=None, nets=None, quiet=(), outer=False, weights=None, isolated=None):
         self.lower = lower
         self.upper = upper
         self.through = set(through)
@@ -528,6 +530,7 @@ class Block:
         self.quiet = set(quiet)
         self.outer = outer
         self.weights = weights or {}
+        self.isolated = isolated or {}
 
     def build(self):
         shapes = Shapes()
@@ -578,7 +581,8 @@ class Block:
             self.pull[net] = self.pull.get(net, 0) + 1
             if self.reach.get(net, 0) is not None:
                 self.reach.setdefault(net, []).append(x + self.left)
-        y = self.stack(list(reversed(below)), PIXEL_MARGIN + TRACK // 2, up=True)
+        margin = max([self.isolated.get(n, 0) for n in below[-1:]], default=0) * TRACK
+        y = self.stack(list(reversed(below)), PIXEL_MARGIN + margin + TRACK // 2, up=True)
         row_low = y - TRACK // 2 + ROW_TO_CHANNEL if below else PIXEL_MARGIN
         lower_y = row_low - lower_box[1]
         shapes.place(lower_shapes, self.left, lower_y)
@@ -621,6 +625,11 @@ class Block:
                 spans.append((0, self.width))
             elif xs:
                 spans.append((min(xs) - 300, max(xs) + 300))
+        # Metal that a line would run along, strap by strap and device by device
+        underneath = [(b[1], b[3], b[4] - b[2]) for b in shapes.boxes
+                      if b[0] in ("li", "met1", "met2")]
+        underneath += [(x - 160, x + 160, abs(self.track_y[n] - y))
+                       for n, x, y, side in terminals if side == "lower"]
         self.line_x = {}
         for index, (net, x, y, side) in enumerate(terminals):
             if x is not None:
@@ -633,7 +642,9 @@ class Block:
             def cost(c):
                 crossed = sum(1 for low, high in spans if low <= c <= high)
                 reach = max([abs(c - o) for o in own] or [0])
-                return crossed * CROSSING_LENGTH + reach
+                under = sum(length for low, high, length in underneath
+                            if low < c + 300 and high > c - 300)
+                return crossed * CROSSING_LENGTH + reach + UNDER_WEIGHT * under
 
             x = min(free, key=cost)
             self.line_x[net] = x
@@ -735,7 +746,10 @@ class Block:
         def gap(first, second):
             if spans[first][1] <= spans[second][0] or spans[second][1] <= spans[first][0]:
                 return None
-            return 2 if first in self.quiet or second in self.quiet else 1
+            free = max(self.isolated.get(first, 0), self.isolated.get(second, 0))
+            if first in self.quiet or second in self.quiet:
+                free = max(free, 1)
+            return 1 + free
 
         slot = {}
         for index, net in enumerate(nets):
@@ -1009,13 +1023,13 @@ def build(netlist_dir, gds_path, png_path=None):
     column_port = pixel.ports[column_index]
     probe = Block(lower, upper, extra=[(column_port, None, 0, "line")],
                   left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet, outer=True,
-                  weights=weights)
+                  weights=weights, isolated={ROW_PORT: ROW_LINE_SLOTS})
     probe.build()
     pixel_width = 100 * math.ceil(probe.width / 100)
     pixel_block = Block(lower, upper, through=shared + [ROW_PORT],
                   extra=[(column_port, None, 0, "line")],
                   width=pixel_width, left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet, outer=True,
-                  weights=weights)
+                  weights=weights, isolated={ROW_PORT: ROW_LINE_SLOTS})
     pixel_shapes = pixel_block.build()
     pixel_height = 100 * math.ceil(pixel_block.height / 100)
     column_x = pixel_block.line_x[column_port]
