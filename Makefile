@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -17,7 +18,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs even when one fails, and the pending list is printed last.
-check: all test
+check: all layout test
 	@status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \

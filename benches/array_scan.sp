@@ -43,6 +43,18 @@ xpd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 0 phot
 xreadout clk rst_n row_n0 row_n1 row_n2 row_n3 col_n0 col_n1 col_n2 col_n3
 + valid addr3 addr2 addr1 addr0 count7 count6 count5 count4 count3 count2 count1 count0 0 readout_cosim
 
+* READOUT ROUTE
+* The route to the readout lies outside the drawn core. The co-simulated readout
+* adds its own input load.
+croute_row0 row_n0 0 5f
+croute_row1 row_n1 0 5f
+croute_row2 row_n2 0 5f
+croute_row3 row_n3 0 5f
+croute_col0 col_n0 0 5f
+croute_col1 col_n1 0 5f
+croute_col2 col_n2 0 5f
+croute_col3 col_n3 0 5f
+
 .control
 set num_threads=1
 save v(clk) v(valid) v(addr3) v(addr2) v(addr1) v(addr0)

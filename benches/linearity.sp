@@ -17,10 +17,10 @@ reset
 tran 20n 420u
 wrdata linearity_100p.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 
-* Three requests under mismatch at the slowest corner need 3.2 ms at 10 pA.
+* Three requests at the fast corner, with the drawn pd load and hot leakage, need 3.8 ms at 10 pA.
 alterparam iph=10p
 reset
-tran 200n 3.2m
+tran 200n 3.8m
 wrdata linearity_10p.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 .endc
 .end

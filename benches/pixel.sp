@@ -20,15 +20,16 @@ creset reset 0 20f
 xip vdd 0 vth reset row_n0 row_n1 row_n2 row_n3 col_n0 col_n1 col_n2 col_n3
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 sunspike
 
-* READOUT INPUTS
-crow0 row_n0 0 2f
-crow1 row_n1 0 2f
-crow2 row_n2 0 2f
-crow3 row_n3 0 2f
-ccol0 col_n0 0 2f
-ccol1 col_n1 0 2f
-ccol2 col_n2 0 2f
-ccol3 col_n3 0 2f
+* READOUT INPUTS AND ROUTE
+* The readout input and the route to it lie outside the drawn core.
+crow0 row_n0 0 7f
+crow1 row_n1 0 7f
+crow2 row_n2 0 7f
+crow3 row_n3 0 7f
+ccol0 col_n0 0 7f
+ccol1 col_n1 0 7f
+ccol2 col_n2 0 7f
+ccol3 col_n3 0 7f
 
 * PHOTODIODES
 * Pixel 5 sees 1 nA for 41 us, pixel 10 sees 100 pA and pixel 15 10 pA. None of
@@ -56,22 +57,22 @@ ilight5 0 pd5 pwl(0 1n 41u 1n 41.1u 0)
 * dim ones fire within the run and still cross with their real slope, and every
 * latch starts cleared, as after a reset.
 .ic v(pd0)=0 v(pd1)=0 v(pd2)=0 v(pd3)=0 v(pd4)=0 v(pd5)=0.23 v(pd6)=0 v(pd7)=0 v(pd8)=0 v(pd9)=0 v(pd10)=0.23 v(pd11)=0 v(pd12)=0 v(pd13)=0 v(pd14)=0 v(pd15)=0.23
-.ic v(xip.xarray.xpixel0.spike)=0 v(xip.xarray.xpixel0.busy)=0 v(xip.xarray.xpixel1.spike)=0 v(xip.xarray.xpixel1.busy)=0 v(xip.xarray.xpixel2.spike)=0 v(xip.xarray.xpixel2.busy)=0 v(xip.xarray.xpixel3.spike)=0 v(xip.xarray.xpixel3.busy)=0
-.ic v(xip.xarray.xpixel4.spike)=0 v(xip.xarray.xpixel4.busy)=0 v(xip.xarray.xpixel5.spike)=0 v(xip.xarray.xpixel5.busy)=0 v(xip.xarray.xpixel6.spike)=0 v(xip.xarray.xpixel6.busy)=0 v(xip.xarray.xpixel7.spike)=0 v(xip.xarray.xpixel7.busy)=0
-.ic v(xip.xarray.xpixel8.spike)=0 v(xip.xarray.xpixel8.busy)=0 v(xip.xarray.xpixel9.spike)=0 v(xip.xarray.xpixel9.busy)=0 v(xip.xarray.xpixel10.spike)=0 v(xip.xarray.xpixel10.busy)=0 v(xip.xarray.xpixel11.spike)=0 v(xip.xarray.xpixel11.busy)=0
-.ic v(xip.xarray.xpixel12.spike)=0 v(xip.xarray.xpixel12.busy)=0 v(xip.xarray.xpixel13.spike)=0 v(xip.xarray.xpixel13.busy)=0 v(xip.xarray.xpixel14.spike)=0 v(xip.xarray.xpixel14.busy)=0 v(xip.xarray.xpixel15.spike)=0 v(xip.xarray.xpixel15.busy)=0
+.ic v(xip.xarray.xpixel0_spike)=0 v(xip.xarray.xpixel0_busy)=0 v(xip.xarray.xpixel1_spike)=0 v(xip.xarray.xpixel1_busy)=0 v(xip.xarray.xpixel2_spike)=0 v(xip.xarray.xpixel2_busy)=0 v(xip.xarray.xpixel3_spike)=0 v(xip.xarray.xpixel3_busy)=0
+.ic v(xip.xarray.xpixel4_spike)=0 v(xip.xarray.xpixel4_busy)=0 v(xip.xarray.xpixel5_spike)=0 v(xip.xarray.xpixel5_busy)=0 v(xip.xarray.xpixel6_spike)=0 v(xip.xarray.xpixel6_busy)=0 v(xip.xarray.xpixel7_spike)=0 v(xip.xarray.xpixel7_busy)=0
+.ic v(xip.xarray.xpixel8_spike)=0 v(xip.xarray.xpixel8_busy)=0 v(xip.xarray.xpixel9_spike)=0 v(xip.xarray.xpixel9_busy)=0 v(xip.xarray.xpixel10_spike)=0 v(xip.xarray.xpixel10_busy)=0 v(xip.xarray.xpixel11_spike)=0 v(xip.xarray.xpixel11_busy)=0
+.ic v(xip.xarray.xpixel12_spike)=0 v(xip.xarray.xpixel12_busy)=0 v(xip.xarray.xpixel13_spike)=0 v(xip.xarray.xpixel13_busy)=0 v(xip.xarray.xpixel14_spike)=0 v(xip.xarray.xpixel14_busy)=0 v(xip.xarray.xpixel15_spike)=0 v(xip.xarray.xpixel15_busy)=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vth) v(pd5) v(row_n1) v(col_n1) v(row_n2) v(col_n2) v(row_n3) v(col_n3)
-+ v(xip.xarray.xpixel5.gate) v(xip.xarray.xpixel10.gate) v(xip.xarray.xpixel15.gate)
++ v(xip.xarray.xpixel5_gate) v(xip.xarray.xpixel10_gate) v(xip.xarray.xpixel15_gate)
 
 * The 10 pA pixel takes up to about 100 us at 70 C, where the forward diode and
 * leakage slow its last 20 mV.
 tran 2n 140u 0 20n
 wrdata pixel.dat v(vdd) v(vth) v(pd5) v(row_n1) v(col_n1) v(row_n2) v(col_n2) v(row_n3) v(col_n3)
-+ v(xip.xarray.xpixel5.gate) v(xip.xarray.xpixel10.gate) v(xip.xarray.xpixel15.gate)
++ v(xip.xarray.xpixel5_gate) v(xip.xarray.xpixel10_gate) v(xip.xarray.xpixel15_gate)
 .endc
 .end

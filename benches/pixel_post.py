@@ -23,7 +23,7 @@ def main():
     lit = time <= LIT_END
     lit_time = time[lit]
     pd = columns["v(pd5)"][lit]
-    gate = columns["v(xip.xarray.xpixel5.gate)"][lit]
+    gate = columns["v(xip.xarray.xpixel5_gate)"][lit]
     lines = [columns[name][lit] for name in ("v(row_n1)", "v(col_n1)")]
     falls = waveform.crossings(lit_time, lines[0], half, "fall")
     print(f"rate_khz = {pixel.interval_rate(falls, 'all') / 1e3:.4g}")
@@ -37,7 +37,7 @@ def main():
     errors = 0
     for number, (label, row, column) in LIT.items():
         lines = (f"v(row_n{row})", f"v(col_n{column})")
-        errors += pixel.run_pairing_errors(columns, f"v(xip.xarray.xpixel{number}.gate)", lines)
+        errors += pixel.run_pairing_errors(columns, f"v(xip.xarray.xpixel{number}_gate)", lines)
         pixel_widths = [width for line in lines for width in pixel.low_widths(time, columns[line], half)]
         print(f"req_low_{label}_ns = {min(pixel_widths) * 1e9:.4g}")
         widths += pixel_widths

@@ -22,12 +22,26 @@ xpixel pd vth reset row_n col_n vbp vbn_s vbp_s vbn_w vdd 0 pixel
 xpd pd 0 photodiode iph={iph}
 
 * LINE LOADS
-* Pull-ups and wire as in the array, with the other three pixels' drains taken into the wire estimate.
+* Pull-ups as in the array. The line capacitances are those of the drawn array's row 1
+* and column 1 plus 7 fF for the readout input and its route.
 xpull_row1 row_n vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xpull_row2 row_n vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xpull_row3 row_n vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xpull_col1 col_n vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xpull_col2 col_n vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xpull_col3 col_n vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-crow row_n 0 17f
-ccol col_n 0 17f
+crow row_n 0 54f
+ccol col_n 0 50f
+
+* WIRE LOADS
+* Total wiring capacitance of pixel 5's nets in the drawn array, from
+* `signoff extract signoff/pixel_array.toml pixel_array`, each taken to ground.
+cwire_pd pd 0 7.2f
+cwire_ota xpixel.xcompare.ota 0 18.5f
+cwire_fire_n xpixel.fire_n 0 13.5f
+cwire_spike xpixel.spike 0 20f
+cwire_gate xpixel.gate 0 12.5f
+cwire_hold xpixel.hold 0 14.7f
+cwire_busy xpixel.busy 0 18.8f
+cwire_end xpixel.end 0 14.5f
+cwire_timing xpixel.timing 0 10.2f

@@ -9,15 +9,16 @@ vreset reset_source 0 pwl(0 {vdd} 1u {vdd} 1.003u 0)
 xip vdd 0 vth reset row_n0 row_n1 row_n2 row_n3 col_n0 col_n1 col_n2 col_n3
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 sunspike
 
-* READOUT INPUTS
-crow0 row_n0 0 2f
-crow1 row_n1 0 2f
-crow2 row_n2 0 2f
-crow3 row_n3 0 2f
-ccol0 col_n0 0 2f
-ccol1 col_n1 0 2f
-ccol2 col_n2 0 2f
-ccol3 col_n3 0 2f
+* READOUT INPUTS AND ROUTE
+* The readout input and the route to it lie outside the drawn core.
+crow0 row_n0 0 7f
+crow1 row_n1 0 7f
+crow2 row_n2 0 7f
+crow3 row_n3 0 7f
+ccol0 col_n0 0 7f
+ccol1 col_n1 0 7f
+ccol2 col_n2 0 7f
+ccol3 col_n3 0 7f
 
 * PHOTODIODES
 * Every pixel is lit.

@@ -9,8 +9,6 @@ xmirror ota mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.
 
 * The pair sits in its own n-well tied to the common source, which follows inp, so
 * most of the gate capacitance of xinp is bootstrapped off the input.
-cwell common vss 3f ; estimated n-well to substrate
-cota ota vss 0.3f ; estimated wire
 
 * STARVED INVERTER
 xstarve_p pull_up vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 nA sets the trip

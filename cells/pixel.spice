@@ -4,7 +4,6 @@
 
 * COMPARATOR
 xcompare pd vth fire_n vbp vbn_s vbp_s vdd vss comparator
-cpd pd vss 1.5f ; estimated wire
 
 * FIRING LATCH
 * fire_n is the only slow input and it reaches this stage alone. hold or the external
@@ -12,6 +11,9 @@ cpd pd vss 1.5f ; estimated wire
 xfire_pr fire_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, bounds the crowbar while hold rises
 xfire_pc fire_top hold fire_clear vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xfire_ps spike fire_n fire_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; set
+* A request latch that has set completes the firing too, so a half-set latch that
+* trips the request latch first can't leave the reset behind.
+xfire_pb spike busy_n fire_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xfire_ph spike spike_n fire_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xfire_nc spike hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clear
 xfire_nr spike reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; external clear
@@ -59,12 +61,11 @@ xidle_nh busy_n busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 
 * LATCH CLEAR DELAY
 xhold_sw hold_top busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on during the request
-xhold_p hold vbp_s hold_top vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 nA
+xhold_p hold vbp hold_top vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 180 nA into the drawn hold net
 * hold is emptied through a starved sink. Emptied in a nanosecond, it kicked the
 * firing latch, held low by 170 nA alone, into a false set (ff, 10 pA, one sample of 30).
 xhold_dis hold busy_n hold_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; empty at rest
 xhold_dis_s hold_tail vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 170 nA, about 35 ns
-xhold_cap vss hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate capacitance, clears 0.15 us after the spike
 
 * RAMP
 * The ramp rests precharged and its sink is switched, so it draws nothing between spikes.
@@ -78,11 +79,10 @@ xramp_pre timing ramp_en ramp_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 xramp_pre_s ramp_top vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 nA, keeps end high until the latch flips
 xramp_sw timing ramp_en ramp_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sink on during the request
 xramp_sink ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 40 nA ramp
-xramp_cap vss timing vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=1 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; gate capacitance, no MIM spread
 
 * END OF REQUEST
 xend_sw end_top busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on during the request
-xend_p end vbp_s end_top vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 nA sets the trip and draws little
+xend_p end vbp end_top vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 180 nA into the drawn end net
 xend_n end timing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; trips near its threshold
 
 * REQUEST

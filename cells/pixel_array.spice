@@ -48,13 +48,4 @@ xpull_col3a col_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0
 xpull_col3b col_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
 xpull_col3c col_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
 
-* LINE LOADS
-cline_row0 row_n0 vss 15f ; estimated wire and readout input
-cline_row1 row_n1 vss 15f ; estimated wire and readout input
-cline_row2 row_n2 vss 15f ; estimated wire and readout input
-cline_row3 row_n3 vss 15f ; estimated wire and readout input
-cline_col0 col_n0 vss 15f ; estimated wire and readout input
-cline_col1 col_n1 vss 15f ; estimated wire and readout input
-cline_col2 col_n2 vss 15f ; estimated wire and readout input
-cline_col3 col_n3 vss 15f ; estimated wire and readout input
 .ends pixel_array

@@ -106,3 +106,24 @@ Each note gives what failed, its cause, its fix and the run that showed it. Ever
 - Cause: as the request ended, `hold` was emptied within a nanosecond. The firing latch's pull-up chain turned on at once and its charge kicked `spike` to 0.87 V, while the latch's low side is held by a starved 170 nA path only. The latch flipped with `fire_n` at the supply.
 - Fix: `hold` is emptied through a 170 nA sink over about 35 ns, so the restoring current keeps pace. The same sample then gave three resets and three requests, and all 26 samples of the rerun were clean.
 - Run: the 10 pA part of `pixel_mc` with the pixel's inner nodes saved, through `signoff sim --corner fast --samples 26`, outside the tree.
+
+## The drawn array's wiring loads
+
+- Failed: on the extracted array at tt the pixel bench gave 87.5 kHz, a 0.83 us delay and 2 us requests, with every request out of range (`signoff sim signoff/pucsunspike.toml pixel --corner tt`).
+- Cause: the strap-and-channel wiring puts 18.5 fF on the OTA output (estimate 0.3 fF), 7.2 fF on `pd` (1.5 fF), 13 fF to 20 fF on the latch, hold, end and timing nets and 43 fF to 56 fF on each request line. The 20 nA end and hold sources and the timing capacitor had been sized without these.
+- Fix, in part: `hold` and `end` are charged at 180 nA from `vbp`, and the drawn `timing` net alone times the ramp, so the requests came back to 748 ns and the pairing errors to 0 at tt. The delay and the rate need less wiring on the OTA output and `pd`, which is a layout change still open.
+- Run: the same command after each change.
+
+## A request ahead of its reset at 10 pA with the drawn loads
+
+- Failed: `pixel_mc` at fast gave 2 pairing errors in 2 of 8 samples. At 10 pA a request started 600 ns before its reset, ended, and a second request came with the reset.
+- Cause: with 20 fF on `spike`, the firing latch crept up slowly, and its buffered output tripped the request latch before the reset NOR.
+- Fix: a set request latch also pulls the firing latch up through the clear-cut chain, so whichever reader trips first completes the other. The 8 samples then gave 0 at fast and at slow.
+- Run: `signoff sim signoff/pucsunspike.toml pixel_mc --corner fast --samples 8`.
+
+## Too few 10 pA intervals at the fast corner
+
+- Failed: 7 of 8 `pixel_mc` samples at fast gave no figure, with only two 10 pA requests in 3.2 ms.
+- Cause: with the drawn load on `pd` and the hot leakage the 10 pA period grew to about 1.17 ms.
+- Fix: the 10 pA runs of `pixel_mc` and `linearity` last 3.8 ms.
+- Run: `signoff sim signoff/pucsunspike.toml pixel_mc --corner fast --samples 8`.
