@@ -61,9 +61,12 @@ PIXEL_MARGIN = 1000
 COLUMN_LINE_X = 700   # column line inside the pixel
 CROSSING_LENGTH = 500 # track length as costly as one met4 line crossing a track
 UNDER_WEIGHT = 0.25   # track length as costly as 1 nm of line over lower metal
+LINE_ROOM = 600       # how far a line may pass the last device
+LINE_GAP = 800        # added between two upper fingers to let a line pass
 ROW_LINE_SLOTS = 3    # free slots on each side of the row line
 STRAP_STEP_COST = 0.6 # one track pitch of strap, against 2 for a crossing of two plain nets
 ROW_STEPS = 6         # a strap over its own row to the far side, in track pitches
+SIDE_COST = 1.3       # one um of two neighbouring tracks, in the units of STRAP_STEP_COST
 LOWER_ROW, UPPER_ROW = "<lower row>", "<upper row>"
 BUS_PITCH = 1000
 BUS_WIDTH = 500
@@ -303,6 +306,7 @@ class Finger:
         self.thick = device.thick
         self.low_vt = device.low_vt
         self.pitch = COLUMN
+        self.space_before = 0
 
     @property
     def contact(self):
@@ -436,7 +440,7 @@ def draw_group(group, upward):
         if previous is None:
             gate_x = x + finger.contact + gap
         else:
-            step = previous.contact + finger_gap + finger.contact
+            step = previous.contact + finger_gap + finger.contact + finger.space_before
             if previous.low_vt or finger.low_vt:
                 step += SPECIAL_GAP
             gate_x += step
@@ -614,7 +618,7 @@ class Block:
         # A line with no place given takes the free met4 column where its own track and
         # the tracks that it crosses cost least. One crossing counts as much as
         # CROSSING_LENGTH of track.
-        blocked = [(x - STRAP4_WIDTH // 2, x + STRAP4_WIDTH // 2)
+        blocked = [(x - 170, x + 170)
                    for _, x, _, side in terminals if side in ("upper", "upper4")]
         blocked += [(b[1] + self.left, b[3] + self.left)
                     for b in upper_shapes.boxes if b[0] == "met4"]
@@ -635,7 +639,7 @@ class Block:
             if x is not None:
                 continue
             own = [t[1] for t in terminals if t[0] == net and t[1] is not None]
-            candidates = range(COLUMN_LINE_X, body[2] - COLUMN_LINE_X, 50)
+            candidates = range(COLUMN_LINE_X, body[2] + LINE_ROOM, 50)
             free = [c for c in candidates
                     if all(c + 470 <= low or c - 470 >= high for low, high in blocked)]
 
@@ -649,6 +653,8 @@ class Block:
             x = min(free, key=cost)
             self.line_x[net] = x
             terminals[index] = (net, x, y, side)
+            if not self.fixed_width:
+                self.width = max(self.width, x + STRAP4_WIDTH + PIXEL_MARGIN)
         self.height = max(body[3], top) + PIXEL_MARGIN
 
         # Straps
@@ -786,12 +792,14 @@ class Block:
         straps are (net, x, row). A strap runs from its row to its own track and crosses
         every track between them whose span covers it, and never the other row. A crossing
         counts the weights of both nets, every pitch of strap STRAP_STEP_COST times the
-        weight of its own net, and a strap over its own row ROW_STEPS pitches.
+        weight of its own net, and a strap over its own row ROW_STEPS pitches. Two
+        neighbouring tracks cost SIDE_COST for every um that they run side by side.
         """
+        lines = {n for n, x, _, _ in self.extra if x is None}
         spans = {}
         for net in order:
             xs = [x for n, x, _ in straps if n == net]
-            if net in self.through:
+            if net in self.through or net in lines:
                 spans[net] = (-math.inf, math.inf)
             elif xs:
                 spans[net] = (min(xs) - 300, max(xs) + 300)
@@ -815,6 +823,13 @@ class Block:
                 total += STRAP_STEP_COST * weight[net] * (len(passed) + steps)
                 for other in covers.intersection(passed):
                     total += weight[net] + weight[other]
+            for first, second in zip(trial, trial[1:]):
+                if first in spans and second in spans:
+                    low = max(spans[first][0], spans[second][0], 0)
+                    high = min(spans[first][1], spans[second][1], self.fixed_width or 100000)
+                    if high > low:
+                        total += (SIDE_COST * (high - low) / 1000
+                                  * (weight[first] + weight[second]) / 2)
             return total
 
         order = list(order)
@@ -1012,6 +1027,18 @@ def build(netlist_dir, gds_path, png_path=None):
 
     # PIXEL CELL
     lower, upper, order = pixel_rows(devices, shared)
+
+    # The upper row leaves no free column for the column line, so it opens one above the
+    # column device.
+    ends = [f for g in lower.groups for f in g.fingers if COLUMN_PORT in f.nets]
+    if ends:
+        lower.draw()
+        upper.draw()
+        target = ends[-1].row_x
+        fingers = [f for g in upper.groups if not (g.fixed or g.thick) for f in g.fingers[1:]]
+        after = [f for f in fingers if f.row_x - f.contact > target]
+        if after:
+            min(after, key=lambda f: f.row_x).space_before = LINE_GAP
     quiet = set(local) | {ROW_PORT}
     for device in devices:
         if device.kind == "mim":
