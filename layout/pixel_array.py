@@ -914,6 +914,38 @@ def order_by_nets(rows, ignored, weights, passes=8):
                     group.fingers.sort(key=key)
 
 
+def swap_neighbours(rows, ignored, weights, passes=10):
+    """Swap neighbouring fingers of the free groups while the weighted span of the nets falls."""
+    def spans():
+        places = {}
+        for row in rows:
+            row.draw()
+            for group in row.groups:
+                for finger in group.fingers:
+                    for net in nets_of(finger):
+                        if net not in ignored:
+                            places.setdefault(net, []).append(finger.row_x)
+        return sum(weights.get(net, 1) * (max(xs) - min(xs)) for net, xs in places.items())
+
+    best = spans()
+    for _ in range(passes):
+        improved = False
+        for row in rows:
+            for group in row.groups:
+                if group.fixed or group.thick:
+                    continue
+                fingers = group.fingers
+                for index in range(len(fingers) - 1):
+                    fingers[index], fingers[index + 1] = fingers[index + 1], fingers[index]
+                    value = spans()
+                    if value < best:
+                        best, improved = value, True
+                    else:
+                        fingers[index], fingers[index + 1] = fingers[index + 1], fingers[index]
+        if not improved:
+            return
+
+
 def pixel_rows(devices, ignored=()):
     """Sort the pixel's devices into a lower and an upper row.
 
@@ -962,6 +994,7 @@ def pixel_rows(devices, ignored=()):
     order_by_nets([lower_row, upper_row], set(ignored), weights)
     balance(lower_row, upper_row)
     order_by_nets([lower_row, upper_row], set(ignored), weights)
+    swap_neighbours([lower_row, upper_row], set(ignored), weights)
     return lower_row, upper_row, order
 
 
@@ -1140,7 +1173,11 @@ def build(netlist_dir, gds_path, png_path=None):
         shapes.add("met3", array_width - 300, line_y - TRACK_WIDTH // 2, x + 300,
                    line_y + TRACK_WIDTH // 2)
         end_y = block_y + block.track_y[net]
-        if end_y != line_y:
+        if abs(end_y - line_y) < 2 * TRACK:
+            # Too close for two vias, so the two met3 lines merge.
+            shapes.add("met3", x - 300, min(line_y, end_y) - TRACK_WIDTH // 2,
+                       x + 300, max(line_y, end_y) + TRACK_WIDTH // 2)
+        elif end_y != line_y:
             shapes.via3(x, line_y)
         shapes.add("met4", x - 170, min(line_y, end_y) - 400, x + 170, max(line_y, end_y) + 400)
         label_at[net] = ("met3", array_width + 200, line_y)
