@@ -914,8 +914,8 @@ def order_by_nets(rows, ignored, weights, passes=8):
                     group.fingers.sort(key=key)
 
 
-def swap_neighbours(rows, ignored, weights, passes=10):
-    """Swap neighbouring fingers of the free groups while the weighted span of the nets falls."""
+def move_fingers(rows, ignored, weights, passes=3):
+    """Move single fingers within the free groups while the weighted span of the nets falls."""
     def spans():
         places = {}
         for row in rows:
@@ -934,14 +934,19 @@ def swap_neighbours(rows, ignored, weights, passes=10):
             for group in row.groups:
                 if group.fixed or group.thick:
                     continue
-                fingers = group.fingers
-                for index in range(len(fingers) - 1):
-                    fingers[index], fingers[index + 1] = fingers[index + 1], fingers[index]
-                    value = spans()
-                    if value < best:
-                        best, improved = value, True
-                    else:
-                        fingers[index], fingers[index + 1] = fingers[index + 1], fingers[index]
+                for finger in list(group.fingers):
+                    start = group.fingers.index(finger)
+                    for position in range(len(group.fingers)):
+                        if position == start:
+                            continue
+                        group.fingers.remove(finger)
+                        group.fingers.insert(position, finger)
+                        value = spans()
+                        if value < best:
+                            best, improved, start = value, True, position
+                        else:
+                            group.fingers.remove(finger)
+                            group.fingers.insert(start, finger)
         if not improved:
             return
 
@@ -994,7 +999,7 @@ def pixel_rows(devices, ignored=()):
     order_by_nets([lower_row, upper_row], set(ignored), weights)
     balance(lower_row, upper_row)
     order_by_nets([lower_row, upper_row], set(ignored), weights)
-    swap_neighbours([lower_row, upper_row], set(ignored), weights)
+    move_fingers([lower_row, upper_row], set(ignored), weights)
     return lower_row, upper_row, order
 
 
