@@ -518,7 +518,8 @@ class Block:
 
     Lower-row terminals reach their track on a met2 strap, upper-row terminals on a
     met4 strap, so the straps of the two rows never meet and a strap only touches
-    its own track.
+    its own track. With outer set, a net that one row alone reaches may instead run
+    on a track beyond that row, its strap crossing the row.
     """
 
     def __init__(self, lower, upper=None, through=(), width=None, left=0, extra=None,
