@@ -127,3 +127,17 @@ Each note gives what failed, its cause, its fix and the run that showed it. Ever
 - Cause: with the drawn load on `pd` and the hot leakage the 10 pA period grew to about 1.17 ms.
 - Fix: the 10 pA runs of `pixel_mc` and `linearity` last 3.8 ms.
 - Run: `signoff sim signoff/pucsunspike.toml pixel_mc --corner fast --samples 8`.
+
+## Short ramp once the timing net was drawn shorter
+
+- Failed: after the denser wiring cut the drawn `timing` net from 9.7 fF to 5.1 fF, the 1 nA request was 267 ns at ff, 1.62 V, 70 C, and at ss, 1.62 V, 70 C the 1 nA pixel gave 172 ns requests, 198 kHz and 30 pairing errors (`signoff sim signoff/pucsunspike.toml pixel --corner slow --at vdd=1.62 --at temp=70`).
+- Cause: the ramp had been timed on the drawn net alone, and it became too short for the request latch to complete before `end` rose.
+- Fix: a MOS gate capacitor (W 0.42 um, L 0.6 um) beside the drawn net. The same runs then gave 463 ns to 519 ns at tt, 361 ns to 407 ns at ff, 1.62 V, 70 C and 398 ns to 432 ns with 0 pairing errors at ss, 1.62 V, 70 C.
+- Run: the command above, and the same at `--corner tt`.
+
+## Comparator delay on the drawn array
+
+- Failed: `pixel.delay_us` is 0.60 us at tt and 0.73 us at slow on the extracted array, against 0.5 us. It was 0.29 us and 0.35 us on the schematic.
+- Cause: the OTA output carries 9.4 fF of drawn wiring against 0.3 fF estimated. Its six terminals lie in both device rows, and the starved inverter sits about 13 um from the pair's drains. The delay grows roughly with the square root of that node's capacitance.
+- Fix: none yet. A larger tail current would break the supply row. The next step is a layout that joins the pair's drain fingers locally and places the starved inverter beside them. The row stays in signoff/pending.
+- Run: `signoff sim signoff/pucsunspike.toml pixel --corner slow`.
