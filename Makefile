@@ -11,7 +11,7 @@ build/readout_cosim.vvp: rtl/readout_cosim.sv rtl/readout.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-sim: all
+sim: all layout
 	$(SIGNOFF) sim signoff/pucsunspike.toml array --corner tt
 
 test:

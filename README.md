@@ -40,9 +40,9 @@ The spot run reported addresses 5, 6, 9 and 10 four to six times each at every c
 
 | Block | File | Contents |
 |---|---|---|
-| `comparator` | cells/comparator.spice | PMOS-input five-transistor OTA in weak inversion, `pd` on the diode side, and a current-starved inverter that trips near 0.3 V |
-| `pixel` | cells/pixel.spice | comparator, spike inverter, NOR with reset gate driver, thick-oxide reset nfet, one-shot and two open-drain request nfets |
-| `pixel_array` | cells/pixel_array.spice | 16 pixels, pixel (r, c) on `pd{4r+c}`, three pull-up units and an estimated wire load on each request line |
+| `comparator` | cells/comparator.spice | PMOS-input five-transistor OTA in weak inversion, `pd` on the diode side, and a current-starved inverter that trips near 0.35 V |
+| `pixel` | cells/pixel.spice | comparator, a firing latch that alone reads it, NOR with reset gate driver, thick-oxide reset nfet, a request latch with a switched ramp that sets the request width, and two open-drain request nfets |
+| `pixel_array` | cells/pixel_array.spice, layout/pixel_array.py | 16 pixels, pixel (r, c) on `pd{4r+c}`, and three pull-up units on each request line. This is the drawn core |
 | `bias` | cells/bias.spice | beta multiplier with K of 8 and a res_high_po resistor, start-up, and one diode reference for each bias line |
 | `sunspike` | cells/sunspike.spice | top level: `pixel_array` and `bias` |
 | `readout` | rtl/readout.sv | two-flop synchronisers, the event rule, masking of stuck lines and a saturating collision counter |
@@ -51,7 +51,7 @@ The photodiode is a bench model (benches/photodiode.spice): a current source, 25
 
 ## Running
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off command, installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. Open items are listed in signoff/pending, which `make check` prints at the end.
+The project needs ngspice 45, Icarus Verilog, Magic, Netgen, Python 3 with numpy, pytest and the klayout module, and `signoff`, the sign-off command, installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. Open items are listed in signoff/pending, which `make check` prints at the end.
 
 On a fresh machine, from the project root:
 
@@ -60,4 +60,4 @@ make sim        # the whole array at the typical corner, with the reported addre
 .ci/run         # installs what it needs, then runs the tests and signoff (make check)
 ```
 
-`make` builds the co-simulated readout, `make test` runs the measurement tests alone, and `make check` runs them and then `signoff run` on each configuration in signoff/.
+`make` builds the co-simulated readout, `make layout` draws the array into build/gds/pixel_array.gds, `make test` runs the measurement tests alone, and `make check` runs them and then `signoff run` on each configuration in signoff/: the main one (signoff/pucsunspike.toml), the drawn array on its own with DRC and LVS (signoff/pixel_array.toml) and the two passive crossings (signoff/crossings.toml).
