@@ -38,6 +38,12 @@ xpd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 0 phot
 .ic v(pd13)={0.25 * 2 / 16}
 .ic v(pd14)={0.25 * 1 / 16}
 .ic v(pd15)={0.25 * 0 / 16}
+* Every latch starts cleared, as after a reset. Left to the operating point, one
+* pixel's latches came up half set and reset it at once (tt).
+.ic v(xip.xarray.xpixel0_spike)=0 v(xip.xarray.xpixel0_busy)=0 v(xip.xarray.xpixel1_spike)=0 v(xip.xarray.xpixel1_busy)=0 v(xip.xarray.xpixel2_spike)=0 v(xip.xarray.xpixel2_busy)=0 v(xip.xarray.xpixel3_spike)=0 v(xip.xarray.xpixel3_busy)=0
+.ic v(xip.xarray.xpixel4_spike)=0 v(xip.xarray.xpixel4_busy)=0 v(xip.xarray.xpixel5_spike)=0 v(xip.xarray.xpixel5_busy)=0 v(xip.xarray.xpixel6_spike)=0 v(xip.xarray.xpixel6_busy)=0 v(xip.xarray.xpixel7_spike)=0 v(xip.xarray.xpixel7_busy)=0
+.ic v(xip.xarray.xpixel8_spike)=0 v(xip.xarray.xpixel8_busy)=0 v(xip.xarray.xpixel9_spike)=0 v(xip.xarray.xpixel9_busy)=0 v(xip.xarray.xpixel10_spike)=0 v(xip.xarray.xpixel10_busy)=0 v(xip.xarray.xpixel11_spike)=0 v(xip.xarray.xpixel11_busy)=0
+.ic v(xip.xarray.xpixel12_spike)=0 v(xip.xarray.xpixel12_busy)=0 v(xip.xarray.xpixel13_spike)=0 v(xip.xarray.xpixel13_busy)=0 v(xip.xarray.xpixel14_spike)=0 v(xip.xarray.xpixel14_busy)=0 v(xip.xarray.xpixel15_spike)=0 v(xip.xarray.xpixel15_busy)=0
 
 * READOUT
 xreadout clk rst_n row_n0 row_n1 row_n2 row_n3 col_n0 col_n1 col_n2 col_n3

@@ -18,23 +18,26 @@ pucsunspike is a 4 by 4 array of self-resetting spiking pixels for the digital s
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, made by the `signoff run` inside `.ci/run` on a fresh clone of this tree. The array is not drawn yet, so no figure is extracted.
+The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`) run the schematic pixel with the extracted wiring capacitance of its nets as bench capacitors. Every figure below is from `signoff run signoff/pucsunspike.toml` on this tree.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| spike rate at 1 nA, VTH 0.25 V (kHz) | at least 90 | 112.8 | 110.9 | 113.7 |
-| threshold crossing to request edge (us) | at most 0.5 | 0.29 | 0.35 | 0.21 |
-| request low time (ns) | 250 to 1000 | 547 to 552 | 555 to 559 | 450 to 454 |
-| rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | 0.991 | 1.006 | 0.869 |
-| rate per unit current at 1 nA over 100 pA | 0.8 to 1.2 | 0.957 | 0.953 | 0.951 |
-| array supply at 1.8 V, 27 C, by process (uA) | at most 5 | 3.87 | 3.49 | 4.40 |
-| spot run errors, 500 cycles | 0 | 0 | 0 | 0 |
-| scan run errors (every pixel in turn) | 0 | 0 | 0 | 0 |
-| bias current error after a 1 ms ramp (%) | at most 5 | 0 | 0 | 0 |
-| `pd` after reset (mV) | budget -15 | -45 | -38 | -49 |
-| relative sigma of the 1 nA rate, 30 samples | at most 0.03 | no figure | | |
+| spike rate at 1 nA, VTH 0.25 V (kHz, extracted) | at least 90 | 103.6 | 102.9 | 104.0 |
+| threshold crossing to request edge (us, extracted) | at most 0.5 | 0.598 | 0.731 | 0.452 |
+| request low time at 1 nA, 100 pA and 10 pA (ns, extracted) | 250 to 1000 | 463 to 519 | 437 to 481 | 457 to 516 |
+| resets without one request, or requests without a reset (extracted) | 0 | 0 | 0 | 0 |
+| `pd` after reset (mV, extracted) | budget -60 | -9.8 | -12.2 | -8.0 |
+| rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | 0.987 | 0.992 | 0.870 |
+| rate per unit current at 1 nA over 100 pA | 0.8 to 1.2 | 0.942 | 0.933 | 0.961 |
+| relative sigma of the 1 nA rate, 30 samples | at most 0.03 | 0.0165 to 0.0172 over the three corners | | |
+| relative sigma of the 10 pA rate, 30 samples (stretch) | at most 0.12 | 0.0182 to 0.0308 over the three corners | | |
+| pairing errors in every mismatch sample | 0 | 0 | 0 | 0 |
+| array supply at 1.8 V, 27 C, by process (uA, extracted) | at most 5 | 4.91 | 4.35 | 5.78 |
+| spot run errors, 500 cycles (extracted) | 0 | 0 | 0 | 0 |
+| scan run errors, every pixel in turn (extracted) | 0 | 0 | 0 | 0 |
+| bias current error after a 1 ms ramp (%) | at most 5 | 0.005 | 0.008 | 0.005 |
 
-The spot run reported addresses 5, 6, 9 and 10 four to six times each at every corner and no other address, with one or two collisions. Rows that are not met, and parts not built yet, are listed in signoff/pending.
+At ff, 1.62 V, 70 C the request low time is 328 ns to 365 ns with no pairing error. The spot run reported addresses 5 and 6 four times each and 9 and 10 five times each, with no other address and one collision. The delay and the supply current miss on the extracted array and stand in signoff/pending. The two passive crossings (signoff/crossings.toml) and the drawn array on its own (signoff/pixel_array.toml, DRC and LVS clean, 102.8 kHz at slow) are recorded in doc/crossings.md and below.
 
 ## Blocks
 
@@ -48,6 +51,12 @@ The spot run reported addresses 5, 6, 9 and 10 four to six times each at every c
 | `readout` | rtl/readout.sv | two-flop synchronisers, the event rule, masking of stuck lines and a saturating collision counter |
 
 The photodiode is a bench model (benches/photodiode.spice): a current source, 25 fF and a forward diode of 1 aA at 27 C with n of 1, EG of 1.11 eV and XTI of 3.
+
+## Layout
+
+`make layout` runs layout/pixel_array.py, which reads `pixel`, `comparator` and `pixel_array` from the cell files and draws them with klayout.db on the kit's layers. Each pixel has an NMOS row and a PMOS row with a routing channel between them, and every pixel is drawn the same way round. The OTA input pair is interdigitated with dummies in its own n-well tied to its common source, and the NMOS mirror is drawn the same way. The pixel is 86.2 um by 37.0 um and the array with its pull-ups is 368.8 um by 156.0 um (57,530 um2), as printed by `make layout`. The picture below was written by `$PYTHON_EXE layout/pixel_array.py --png doc/pixel_array.png`.
+
+![pixel array](doc/pixel_array.png)
 
 ## Running
 

@@ -10,26 +10,26 @@ The pixel's request width is a ramp current into a MOS gate capacitance. The ram
 
 The two passive crossings can't be reached with `at`, which varies only supply, temperature and parameters, so they are corners of their own configuration. It holds the `pixel` bench with two rows, request_low (`pixel.req_low_ns`, 250 ns to 1000 ns) and pairing (`pixel.pairing_errors`, at most 0), and the `startup` bench for `signoff sim`. The fast, hot, low-supply crossing shares the fast corner's passives and is kept as rows of the main configuration.
 
-All figures are from the schematic with estimated wire loads. Each pixel run takes about two minutes on one core.
+The pixel figures are from the extracted array, the bias figures from the schematic. Each pixel run takes about three minutes on one core.
 
 ## Results
 
 ### Pixel (`pixel` bench)
 
-Pixel 5 is lit at 1 nA, pixel 10 at 100 pA and pixel 15 at 10 pA, each starting 20 mV below VTH. The figures are from the pixel with the starved ramp precharge, after the mend described below.
+Pixel 5 is lit at 1 nA, pixel 10 at 100 pA and pixel 15 at 10 pA, each starting 20 mV below VTH. The pixel array is the extracted layout. The two passive crossings come from `signoff run signoff/crossings.toml`, which ended SIGNOFF PASS. The fast, hot, low-supply figures come from the rows request_low_hot_low_supply and pairing_hot_low_supply of the main `signoff run`, listed in the README.
 
-| Figure | Unit | slow, cold, passives fast | fast, hot, low supply | fast, hot, passives slow |
-|---|---|---|---|---|
-| pixel.rate_khz | kHz | 113.5 | 113.7 | 114.6 |
-| pixel.delay_us | us | 0.2887 | 0.2289 | 0.2555 |
-| pixel.pd_reset_mv | mV | -30.68 | -29.74 | -24.16 |
-| pixel.req_low_1n_ns | ns | 343.8 | 337 | 585.6 |
-| pixel.req_low_100p_ns | ns | 348.8 | 336.8 | 589.3 |
-| pixel.req_low_10p_ns | ns | 353.4 | 338 | 590.7 |
-| pixel.req_low_ns, least and greatest | ns | 343.8 and 356.8 | 336.8 and 343 | 585.6 and 593.3 |
-| pixel.pairing_errors | | 0 | 0 | 0 |
+| Figure | Unit | slow, cold, passives fast | fast, hot, passives slow |
+|---|---|---|---|
+| pixel.rate_khz | kHz | 103.6 | 103.8 |
+| pixel.delay_us | us | 0.6237 | 0.5291 |
+| pixel.pd_reset_mv | mV | -15.42 | -5.108 |
+| pixel.req_low_1n_ns | ns | 316.4 | 658.4 |
+| pixel.req_low_100p_ns | ns | 316.8 | 644.4 |
+| pixel.req_low_10p_ns | ns | 317.3 | 659.6 |
+| pixel.req_low_ns, least and greatest | ns | 316.4 and 347.4 | 644.4 and 708 |
+| pixel.pairing_errors | | 0 | 0 |
 
-The request width stays inside the 300 ns to 600 ns that it is sized for at every crossing. It moves by a factor of 1.73 between the two passive crossings, because the ramp current follows the poly resistor while the trip point of the end stage follows the supply.
+Both rows are met at both crossings. The request width moves by a factor of 2.2 between them, so it leaves the 300 ns to 600 ns that it is sized for at fast, hot, passives slow. The ramp current and the line pull-ups follow the poly resistor, and the extracted request lines (26 fF to 35 fF) make the pull-up's share of the width larger than on the schematic. The delay misses the main configuration's 0.5 us at both crossings, as it does at the corners (see the README).
 
 ### Bias (`startup` bench)
 
@@ -42,13 +42,12 @@ These were run on the pixel before the mend. The bias cell did not change, and t
 
 ### Commands
 
-Every command was run from the project root. The passive crossings of the pixel come from `signoff run signoff/crossings.toml`, which ended SIGNOFF PASS.
+Every command was run from the project root.
 
 | Block | Crossing | Command |
 |---|---|---|
-| pixel, pixel_array | slow, cold, passives fast | `signoff run signoff/crossings.toml` |
-| pixel, pixel_array | fast, hot, low supply | `signoff sim signoff/pucsunspike.toml pixel --corner fast --at vdd=1.62 --at temp=70` |
-| pixel, pixel_array | fast, hot, passives slow | `signoff run signoff/crossings.toml` |
+| pixel, pixel_array | both passive crossings | `signoff run signoff/crossings.toml` |
+| pixel, pixel_array | fast, hot, low supply | `signoff run signoff/pucsunspike.toml` (rows with `at`) |
 | bias | slow, cold, passives fast | `signoff sim signoff/crossings.toml startup --corner slow_cold_passives_fast` |
 | bias | fast, hot, low supply | `signoff sim signoff/pucsunspike.toml startup --corner fast --at vdd=1.62 --at temp=70` |
 | bias | fast, hot, passives slow | `signoff sim signoff/crossings.toml startup --corner fast_hot_passives_slow` |
@@ -61,11 +60,11 @@ The first run of this crossing missed both rows. The 1 nA pixel reset every 8.7 
 
 With the inner nodes of pixel 5 saved, the waveforms showed the request latch left at its balance point (`busy` 0.763 V, `busy_n` 0.760 V). The clear on `end` removed itself through the latch's own output. Once `busy_n` began to rise, `ramp_en` fell, the precharge pulled `timing` up within a nanosecond and `end` fell before the latch had completed its swing. With a 1 ns step limit the same deck passed, so the fault was a race that the bench's 20 ns steps exposed.
 
-The precharge is now starved at 20 nA from `vbp_s`, so `end` stays high for about 100 ns after the latch starts to flip, and the latch always completes. At the default reltol a 10 pA run at ff, 1.98 V, 70 C also flipped the latch within one 8 ns step with no input moving, so every configuration now runs at reltol 1e-4. The table above is from the mended pixel at 20 ns steps.
+The precharge is now starved at 20 nA from `vbp_s`, so `end` stays high for about 100 ns after the latch starts to flip, and the latch always completes. At the default reltol a 10 pA run at ff, 1.98 V, 70 C also flipped the latch within one 8 ns step with no input moving, so every configuration now runs at reltol 1e-4. The later figures above are from the pixel as it now stands.
 
 ## Runs not made
 
-- The crossings were run on the schematic only. No extracted run exists, because the array is not drawn.
+- The bias start-up was run on the schematic, with the earlier pixel. It was not rerun after the later pixel changes.
 - Only the shortest bench of each analog block was run. `linearity`, `pixel_mc`, `supply`, `array` and `array_scan` were not run at any crossing, and no mismatch sample was run there.
 - The readout was not run at the crossings. Its logic simulation has no process corner, and its flow times its own slow and fast corners.
 - The bias start-up has no row in signoff/crossings.toml, so `signoff run` does not run it there. Its figures above are from `signoff sim`.
