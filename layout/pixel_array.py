@@ -890,17 +890,23 @@ def net_weights(devices):
     return weights
 
 
+def net_places(rows, ignored):
+    """Places of the fingers on each net, after drawing the rows as they stand."""
+    places = {}
+    for row in rows:
+        row.draw()
+        for group in row.groups:
+            for finger in group.fingers:
+                for net in nets_of(finger):
+                    if net not in ignored:
+                        places.setdefault(net, []).append(finger.row_x)
+    return places
+
+
 def order_by_nets(rows, ignored, weights, passes=8):
     """Sort the fingers of every free group by the weighted mean place of the nets they touch."""
     for _ in range(passes):
-        places = {}
-        for row in rows:
-            row.draw()
-            for group in row.groups:
-                for finger in group.fingers:
-                    for net in nets_of(finger):
-                        if net not in ignored:
-                            places.setdefault(net, []).append(finger.row_x)
+        places = net_places(rows, ignored)
         centre = {net: sum(xs) / len(xs) for net, xs in places.items()}
 
         def key(finger):
@@ -918,14 +924,7 @@ def order_by_nets(rows, ignored, weights, passes=8):
 def move_fingers(rows, ignored, weights, passes=3):
     """Move single fingers within the free groups while the weighted span of the nets falls."""
     def spans():
-        places = {}
-        for row in rows:
-            row.draw()
-            for group in row.groups:
-                for finger in group.fingers:
-                    for net in nets_of(finger):
-                        if net not in ignored:
-                            places.setdefault(net, []).append(finger.row_x)
+        places = net_places(rows, ignored)
         return sum(weights.get(net, 1) * (max(xs) - min(xs)) for net, xs in places.items())
 
     best = spans()
