@@ -141,3 +141,10 @@ Each note gives what failed, its cause, its fix and the run that showed it. Ever
 - Cause: the OTA output carries 9.4 fF of drawn wiring against 0.3 fF estimated. Its six terminals lie in both device rows, and the starved inverter sits about 13 um from the pair's drains. The delay grows roughly with the square root of that node's capacitance.
 - Fix: none yet. A larger tail current would break the supply row. The next step is a layout that joins the pair's drain fingers locally and places the starved inverter beside them. The row stays in signoff/pending.
 - Run: `signoff sim signoff/pucsunspike.toml pixel --corner slow`.
+
+## A spurious reset at the start of the scan run
+
+- Failed: `array_scan.address_errors` was 1 at tt on the extracted array. Pixel 12 reset at 0.3 us from 47 mV, so it fired 4.6 us late and its report fell outside the run.
+- Cause: the scan starts with the external reset low, and the operating point left pixel 12's latches half set.
+- Fix: the scan deck starts every latch cleared, as the pixel bench does. The scan then gave 0 at tt.
+- Run: `signoff sim signoff/pucsunspike.toml array_scan --corner tt`.
