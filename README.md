@@ -18,7 +18,7 @@ pucsunspike is a 4 by 4 array of self-resetting spiking pixels for the digital s
 
 ## Results
 
-The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`) run the schematic pixel with the extracted wiring capacitance of its nets as bench capacitors. Every figure below is from `signoff run signoff/pucsunspike.toml` on this tree.
+The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`) run the schematic pixel with the extracted wiring capacitance of its nets as bench capacitors. Every figure below is from the `signoff run` inside `.ci/run` on a fresh clone of this tree, which passed in 27 min 47 s wall (8,494 s CPU) on 8 cores.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
