@@ -307,6 +307,7 @@ class Finger:
         self.low_vt = device.low_vt
         self.pitch = COLUMN
         self.space_before = 0
+        self.mirrored = False  # drain on the left
 
     @property
     def contact(self):
@@ -330,7 +331,8 @@ def draw_finger(finger, x):
     shapes.add("diff", x - span, 0, x + span, width)
 
     terminals = []
-    for side, net in ((-1, finger.nets[0]), (1, finger.nets[2])):
+    sides = (1, -1) if finger.mirrored else (-1, 1)
+    for side, net in zip(sides, (finger.nets[0], finger.nets[2])):
         cx = x + side * contact
         licons = spread(0, width, 170, 340)
         for cy in licons:
@@ -342,6 +344,8 @@ def draw_finger(finger, x):
             shapes.square("mcon", cx, cy, 85)
         shapes.add("met1", cx - 160, mcons[0] - 145, cx + 160, mcons[-1] + 160)
         terminals.append((net, cx, mcons[-1], "met1"))
+    if finger.mirrored:
+        terminals.reverse()
 
     # Gate and its contact
     gy = width + GATE_CONTACT
@@ -369,6 +373,7 @@ class Group:
         self.fingers = fingers
         self.thick = thick
         self.fixed = fixed
+        self.indent = 0  # room left free before the group
 
 
 def fingers_of(device, count=None):
@@ -381,12 +386,17 @@ def fingers_of(device, count=None):
 
 
 def matched_fingers(first, second):
-    """ABBA with a dummy at each end; the dummies are shorted to the common source."""
+    """ABBA with a dummy at each end; the dummies are shorted to the common source.
+
+    The right half is mirrored, so the two drains of the inner device face each other
+    at the centre and each device has one finger of either orientation.
+    """
     a = fingers_of(first, 2)
     b = fingers_of(second, 2)
     common = first.source
     dummy = Finger(first, a[0].width, common, common, common)
     dummy_end = Finger(first, a[0].width, common, common, common)
+    b[1].mirrored = a[1].mirrored = dummy_end.mirrored = True
     return [dummy, a[0], b[0], b[1], a[1], dummy_end]
 
 
@@ -447,6 +457,15 @@ def draw_group(group, upward):
         finger_shapes, finger_terminals = draw_finger(finger, gate_x)
         finger.x = gate_x
         shapes.place(finger_shapes)
+
+        # Facing contacts on one net share a met1 bridge and a single strap
+        if previous is not None and not finger.space_before \
+                and terminals[-1][0] == finger_terminals[0][0]:
+            net, left_x, left_y, land = terminals.pop()
+            _, right_x, right_y, _ = finger_terminals.pop(0)
+            y = min(left_y, right_y)
+            shapes.add("met1", left_x - 160, y - 145, right_x + 160, y + 160)
+            terminals.append((net, snap((left_x + right_x) / 2), y, land))
         terminals += finger_terminals
         if finger.low_vt:
             bx0, by0, bx1, by1 = finger_shapes.bbox(["diff", "poly"])
@@ -497,7 +516,7 @@ class Row:
         for group in self.groups:
             group_shapes, group_terminals = draw_group(group, self.upward)
             x0 = group_shapes.bbox()[0]
-            dx = x - x0
+            dx = x + group.indent - x0
             shapes.place(group_shapes, dx)
             terminals += [(net, tx + dx, ty, land) for net, tx, ty, land in group_terminals]
             for finger in group.fingers:
@@ -509,6 +528,80 @@ class Row:
         shapes, _ = self.draw()
         box = shapes.bbox()
         return box[2] - box[0]
+
+
+class Column:
+    """An inverter drawn in the channel, the n finger below the p finger on one poly gate.
+
+    It stands over the centre of a matched group, so that its gate joins the met2 line
+    that runs straight up from that group's inner drains. Its own contacts reach their
+    tracks on met2 as a lower row's do.
+    """
+
+    def __init__(self, n, p, beneath):
+        self.n = n
+        self.p = p
+        self.beneath = beneath
+        self.groups = [Group("column", "cmos", None, [n, p], fixed=True)]
+
+    @property
+    def gate(self):
+        return self.n.nets[1]
+
+    def draw(self):
+        """The column in the row frame in x, with the n diffusion from y 0.
+
+        Returns the shapes, the terminals as (net, x, y, side) and the drain joins as
+        net: (x, y low, y high).
+        """
+        fingers = self.beneath.fingers
+        x = snap((fingers[0].row_x + fingers[-1].row_x) / 2)
+        for finger in (self.n, self.p):
+            finger.pitch = LOWER_COLUMN
+            finger.row_x = x
+        shapes = Shapes()
+        n_shapes, n_terms = draw_finger(self.n, x)
+        shapes.place(n_shapes)
+        n_gate = n_terms[1][2]
+        if self.n.low_vt:
+            bx0, by0, bx1, by1 = n_shapes.bbox(["diff"])
+            shapes.add("lvtn", bx0 - 180, -ENDCAP - 180, bx1 + 180, by1 + 180)
+        p_shapes, p_terms = draw_finger(self.p, x)
+        p_gate = p_terms[1][2]
+        top = n_gate + p_gate  # the two gate contacts coincide
+        shapes.place(p_shapes, 0, top, flip=True)
+        p_terms = [(net, tx, top - ty, land) for net, tx, ty, land in p_terms]
+
+        n_box = n_shapes.bbox(["diff"])
+        p_low, p_high = top - self.p.width, top
+        shapes.add("nsdm", n_box[0] - 125, n_box[1] - 125, n_box[2] + 125, n_box[3] + 125)
+        shapes.add("psdm", n_box[0] - 125, p_low - 125, n_box[2] + 125, p_high + 125)
+
+        # Well tap right of the p finger
+        tap_low_x = n_box[2] + 305
+        tap_x = tap_low_x + 225
+        tap_y = snap((p_low + p_high) / 2)
+        shapes.add("tap", tap_low_x, p_low, tap_low_x + 450, p_high)
+        shapes.add("nsdm", tap_low_x - 125, p_low - 125, tap_low_x + 575, p_high + 125)
+        shapes.square("licon", tap_x, tap_y, 85)
+        shapes.add("li", tap_x - 85, tap_y - 165, tap_x + 85, tap_y + 165)
+        shapes.square("mcon", tap_x, tap_y, 85)
+        shapes.square("met1", tap_x, tap_y, 160)
+        well_high = max(p_high + 180, p_low + 660)  # nwell at least 0.84 um wide
+        shapes.add("nwell", n_box[0] - 180, p_low - 180, tap_low_x + 630, well_high)
+
+        terminals = [(n_terms[0][0], n_terms[0][1], n_terms[0][2], "lower"),
+                     (self.gate, x, n_gate, "gate"),
+                     (p_terms[0][0], p_terms[0][1], p_terms[0][2], "upper"),
+                     (self.p.device.bulk, tap_x, tap_y, "upper")]
+        joins = {}
+        (net, drain_x, low, _), (_, _, high, _) = n_terms[2], p_terms[2]
+        if net != p_terms[2][0] or drain_x != p_terms[2][1]:
+            raise ValueError("the column's drains are not one net")
+        shapes.add("met1", drain_x - 160, low - 145, drain_x + 160, high + 145)
+        terminals.append((net, drain_x, low, "lower"))
+        joins[net] = (drain_x, low, high)
+        return shapes, terminals, joins
 
 
 # BLOCK: TWO ROWS AROUND ONE CHANNEL
@@ -523,7 +616,8 @@ class Block:
     """
 
     def __init__(self, lower, upper=None, through=(), width=None, left=0, extra=None,
-                 order=None, nets=None, quiet=(), outer=False, weights=None, isolated=None):
+                 order=None, nets=None, quiet=(), outer=False, weights=None, isolated=None,
+                 column=None):
         self.lower = lower
         self.upper = upper
         self.through = set(through)
@@ -536,12 +630,29 @@ class Block:
         self.outer = outer
         self.weights = weights or {}
         self.isolated = isolated or {}
+        self.column = column
 
     def build(self):
         shapes = Shapes()
         lower_shapes, lower_terms = self.lower.draw()
         upper_shapes, upper_terms = self.upper.draw() if self.upper else (Shapes(), [])
         lower_box = lower_shapes.bbox()
+
+        # The column's gate net runs on one met2 line and takes no track.
+        column_shapes, column_terms, joins = self.column.draw() if self.column else (Shapes(), [], {})
+        direct = {net for net, _, _, side in column_terms if side == "gate"}
+        column_terms = [(net, x + self.left, y, side) for net, x, y, side in column_terms]
+        direct_points = [(net, x + self.left, y, "lower") for net, x, y, _ in lower_terms
+                         if net in direct]
+        direct_points += [t for t in column_terms if t[3] == "gate"]
+        lower_terms = [t for t in lower_terms if t[0] not in direct]
+        upper_direct = [t for t in upper_terms if t[0] in direct]
+        upper_terms = [t for t in upper_terms if t[0] not in direct]
+        column_terms = [t for t in column_terms if t[3] != "gate"]
+        column_lower = [(net, x, y, "lower") for net, x, y, side in column_terms if side == "lower"]
+        column_upper = [(net, x - self.left, y, "upper") for net, x, y, side in column_terms
+                        if side == "upper"]
+
         terminals = [(net, x + self.left, y, "lower") for net, x, y, _ in lower_terms]
         terminals += [(net, x, y, kind) for net, x, y, kind in self.extra]
 
@@ -554,16 +665,18 @@ class Block:
                 sides.setdefault(net, set()).add(side)
             for net, _, _, _ in upper_terms:
                 sides.setdefault(net, set()).add("upper")
+            for net, _, _, _ in column_terms:
+                sides.setdefault(net, set()).add("column")
             below = [n for n, s in sides.items() if s <= {"lower", "line"} and "lower" in s]
             above = [n for n, s in sides.items() if s == {"upper"}]
             everything = terminals + [(n, x + self.left, 0, "upper") for n, x, _, _ in upper_terms]
-            channel = self.track_order([t for t in terminals if t[0] not in below],
-                                       [t for t in upper_terms if t[0] not in above])
+            channel = self.track_order([t for t in terminals + column_lower if t[0] not in below],
+                                       [t for t in upper_terms + column_upper if t[0] not in above])
             order = (self.outer_order(below, everything)[::-1] + [LOWER_ROW] + channel
                      + [UPPER_ROW] + self.outer_order(above, everything))
-            straps = [(n, x, "lower") for n, x, _, side in terminals if side == "lower"]
-            straps += [(n, x + self.left, "upper") for n, x, _, _ in upper_terms]
-            order = self.arrange(order, straps)
+            straps = [(n, x, "lower") for n, x, _, side in terminals + column_lower if side == "lower"]
+            straps += [(n, x + self.left, "upper") for n, x, _, _ in upper_terms + column_upper]
+            order = self.arrange(order, straps, {net for net, _, _, _ in column_terms})
             for first, second in self.order or []:
                 if first in order and second in order:
                     order.remove(second)
@@ -582,10 +695,13 @@ class Block:
                 self.pull[net] = self.pull.get(net, 0) - 1
             if self.reach.get(net, 0) is not None and x is not None:
                 self.reach.setdefault(net, []).append(x)
-        for net, x, _, _ in upper_terms:
+        for net, x, _, _ in upper_terms + column_upper:
             self.pull[net] = self.pull.get(net, 0) + 1
             if self.reach.get(net, 0) is not None:
                 self.reach.setdefault(net, []).append(x + self.left)
+        for net, x, _, _ in column_lower:
+            self.pull[net] = self.pull.get(net, 0) - 1
+            self.reach.setdefault(net, []).append(x)
         margin = max([self.isolated.get(n, 0) for n in below[-1:]], default=0) * TRACK
         y = self.stack(list(reversed(below)), PIXEL_MARGIN + margin + TRACK // 2, up=True)
         row_low = y - TRACK // 2 + ROW_TO_CHANNEL if below else PIXEL_MARGIN
@@ -609,10 +725,25 @@ class Block:
             shapes.place(upper_shapes, self.left, upper_y, flip=True)
             terminals += [(net, x + self.left, upper_y - y, "upper" if land == "met1" else "upper4")
                           for net, x, y, land in upper_terms]
+            direct_points += [(net, x + self.left, upper_y - y, "upper")
+                              for net, x, y, _ in upper_direct]
             top = upper_y - upper_box[1]
             if above:
                 y = self.stack(above, top + ROW_TO_CHANNEL + TRACK // 2, up=False)
                 top = y - TRACK // 2
+        if self.column:
+            direct_points = [(net, x, y + lower_y, side) if side == "lower" else (net, x, y, side)
+                             for net, x, y, side in direct_points]
+            lift = self.place_column(column_shapes, column_terms, channel_low, upper_shapes, upper_y)
+            shapes.place(column_shapes, self.left, lift)
+            for net, x, y, _ in column_terms:
+                if net in joins:
+                    low, high = joins[net][1:]
+                    y = min(max(self.track_y[net] - lift, low), high)
+                terminals.append((net, x, y + lift, "middle"))
+            direct_points = [(net, x, y + lift, side) if side == "gate" else (net, x, y, side)
+                             for net, x, y, side in direct_points]
+            self.draw_direct(shapes, direct_points)
         body = shapes.bbox()
         self.width = self.fixed_width or body[2] + PIXEL_MARGIN
 
@@ -672,13 +803,18 @@ class Block:
             end = ty
             if net in depth:
                 end = depth[net][1] if ty > y else depth[net][0]
-            if side == "lower" and ty < y:
+            if side == "middle" and abs(ty - y) < 2 * TRACK:
+                # Too close for a strap between two pads
+                shapes.square("via1", x, y, 75)
+                shapes.add("met2", x - 160, min(y, ty) - 185, x + 160, max(y, ty) + 185)
+                shapes.square("via2", x, ty, 100)
+            elif side in ("lower", "middle") and ty < y:
                 shapes.square("via1", x, y, 75)
                 shapes.add("met2", x - 160, y - 185, x + 160, y + 160)
                 shapes.add("met2", x - STRAP2_WIDTH // 2, end - 185, x + STRAP2_WIDTH // 2, y)
                 shapes.add("met2", x - 160, ty - 185, x + 160, ty + 185)
                 shapes.square("via2", x, ty, 100)
-            elif side == "lower":
+            elif side in ("lower", "middle"):
                 shapes.square("via1", x, y, 75)
                 shapes.add("met2", x - 160, y - 160, x + 160, y + 185)
                 shapes.add("met2", x - STRAP2_WIDTH // 2, y, x + STRAP2_WIDTH // 2, end + 185)
@@ -719,6 +855,50 @@ class Block:
         self.shapes = shapes
         self.terminals = terminals
         return shapes
+
+    def place_column(self, column_shapes, column_terms, channel_low, upper_shapes, upper_y):
+        """The lowest lift of the column into the channel at which its straps are clear.
+
+        Two contacts of the column in one place must strap in opposite directions, the
+        lower one down and the upper one up, and the column's well keeps the spacing of
+        unrelated wells from the upper row.
+        """
+        low = channel_low
+        high = math.inf
+        for net, x, y, side in column_terms:
+            others = [t for t in column_terms if t[1] == x and t[0] != net]
+            if not others:
+                continue
+            if all(y < t[2] for t in others):
+                low = max(low, self.track_y[net] - y + 5)
+            else:
+                high = min(high, self.track_y[net] - y - 5)
+        wells = [b for b in column_shapes.boxes if b[0] == "nwell"]
+        if wells:
+            x0 = min(b[1] for b in wells) + self.left - 1270
+            x1 = max(b[3] for b in wells) + self.left + 1270
+            upper_wells = [upper_y - b[4] for b in upper_shapes.boxes
+                           if b[0] == "nwell" and b[1] + self.left < x1 and b[3] + self.left > x0]
+            if upper_wells:
+                high = min(high, min(upper_wells) - 1270 - max(b[4] for b in wells))
+        lift = 5 * math.ceil(low / 5)
+        if lift > high:
+            raise ValueError("no room for the column in the channel")
+        return lift
+
+    def draw_direct(self, shapes, points):
+        """A net whose contacts all stand in one place joins them on one met2 line."""
+        for net in {p[0] for p in points}:
+            mine = [p for p in points if p[0] == net]
+            xs = {p[1] for p in mine}
+            if len(xs) != 1:
+                raise ValueError(f"{net} is not in one place: {sorted(xs)}")
+            x = xs.pop()
+            ys = [p[2] for p in mine]
+            for y in ys:
+                shapes.square("via1", x, y, 75)
+                shapes.add("met2", x - 160, y - 185, x + 160, y + 185)
+            shapes.add("met2", x - STRAP2_WIDTH // 2, min(ys), x + STRAP2_WIDTH // 2, max(ys))
 
     def stack(self, nets, y, up=None):
         """Give each net a track from y upward, in the order given, with a free slot
@@ -787,7 +967,7 @@ class Block:
 
         return sorted(nets, key=key)
 
-    def arrange(self, order, straps):
+    def arrange(self, order, straps, inner=()):
         """Improve a bottom-to-top order of tracks and the two rows by moving one net at a time.
 
         straps are (net, x, row). A strap runs from its row to its own track and crosses
@@ -795,6 +975,7 @@ class Block:
         counts the weights of both nets, every pitch of strap STRAP_STEP_COST times the
         weight of its own net, and a strap over its own row ROW_STEPS pitches. Two
         neighbouring tracks cost SIDE_COST for every um that they run side by side.
+        Nets in inner stay between the rows.
         """
         lines = {n for n, x, _, _ in self.extra if x is None}
         spans = {}
@@ -818,6 +999,8 @@ class Block:
                 k = index[net]
                 mark = low if row == "lower" else high
                 if k < low and row == "upper" or k > high and row == "lower":
+                    return math.inf
+                if net in inner and not low < k < high:
                     return math.inf
                 steps = 0 if low < k < high else ROW_STEPS
                 passed = trial[k + 1:mark] if k < mark else trial[mark + 1:k]
@@ -951,12 +1134,25 @@ def move_fingers(rows, ignored, weights, passes=3):
             return
 
 
+def quiet_nets(devices):
+    quiet = set()
+    for device in devices:
+        if device.kind == "mim":
+            continue
+        for node, net in zip(device.nodes, (device.drain, device.gate, device.source, device.bulk)):
+            if (device.parent, node) in QUIET_NETS:
+                quiet.add(net)
+    return quiet
+
+
 def pixel_rows(devices, ignored=()):
     """Sort the pixel's devices into a lower and an upper row.
 
     The thick-oxide device opens the upper row beside the input pair, and the n mirror
-    opens the lower row below the pair, so that pd, the OTA output and the mirror node
-    stay short. Other p devices follow in the upper row and other n devices in the lower.
+    opens the lower row right below the pair, centre under centre, so that pd, the OTA
+    output and the mirror node stay short. Other p devices follow in the upper row and
+    other n devices in the lower, each row led by the devices whose gates are on a
+    quiet net, next to the matched group.
     """
     by_local = {(d.parent, d.local): d for d in devices}
     matched = []
@@ -982,6 +1178,17 @@ def pixel_rows(devices, ignored=()):
         group = Group(one.name, one.kind, one.bulk, matched_fingers(one, two), fixed=True)
         (upper if one.kind == "p" else lower).append(group)
 
+    # The two devices on a quiet gate go into the channel over the n matched group
+    quiet = quiet_nets(devices)
+    readers = [d for d in devices if d.name not in used and d.kind != "mim" and d.gate in quiet]
+    column = None
+    lower_matched = [g for g in lower if g.fixed]
+    if sorted(d.kind for d in readers) == ["n", "p"] and len(lower_matched) == 1:
+        n, p = sorted(readers, key=lambda d: d.kind)
+        if len(fingers_of(n)) == len(fingers_of(p)) == 1 and n.gate == p.gate:
+            column = Column(fingers_of(n)[0], fingers_of(p)[0], lower_matched[0])
+            used |= {n.name, p.name}
+
     capacitors = [d for d in devices if d.kind == "mim"]
     used |= {d.name for d in capacitors}
     wells = {}
@@ -995,12 +1202,21 @@ def pixel_rows(devices, ignored=()):
     if capacitors:
         upper.append(Group("capacitors", "mim", None, capacitors, fixed=True))
     lower_row, upper_row = Row(lower, True), Row(upper, False)
+
+    # Matched groups centre over centre
+    pairs = [[g for g in row.groups if g.fixed and g.kind != "mim"] for row in (lower_row, upper_row)]
+    if all(len(found) == 1 for found in pairs):
+        lower_row.draw()
+        upper_row.draw()
+        low, high = [(found[0].fingers[0].row_x + found[0].fingers[-1].row_x) // 2 for found in pairs]
+        pairs[0 if low < high else 1][0].indent = snap(abs(high - low))
     weights = net_weights(devices)
-    order_by_nets([lower_row, upper_row], set(ignored), weights)
+    rows = [lower_row, upper_row] + ([column] if column else [])
+    order_by_nets(rows, set(ignored), weights)
     balance(lower_row, upper_row)
-    order_by_nets([lower_row, upper_row], set(ignored), weights)
-    move_fingers([lower_row, upper_row], set(ignored), weights)
-    return lower_row, upper_row, order
+    order_by_nets(rows, set(ignored), weights)
+    move_fingers(rows, set(ignored), weights)
+    return lower_row, upper_row, column, order
 
 
 def balance(lower, upper):
@@ -1064,7 +1280,7 @@ def build(netlist_dir, gds_path, png_path=None):
         (shared if len(nets) == 1 else local).append(port)
 
     # PIXEL CELL
-    lower, upper, order = pixel_rows(devices, shared)
+    lower, upper, column, order = pixel_rows(devices, shared)
 
     # The upper row leaves no free column for the column line, so it opens one above the
     # column device.
@@ -1077,24 +1293,18 @@ def build(netlist_dir, gds_path, png_path=None):
         after = [f for f in fingers if f.row_x - f.contact > target]
         if after:
             min(after, key=lambda f: f.row_x).space_before = LINE_GAP
-    quiet = set(local) | {ROW_PORT}
-    for device in devices:
-        if device.kind == "mim":
-            continue
-        for node, net in zip(device.nodes, (device.drain, device.gate, device.source, device.bulk)):
-            if (device.parent, node) in QUIET_NETS:
-                quiet.add(net)
+    quiet = set(local) | {ROW_PORT} | quiet_nets(devices)
     weights = net_weights(devices)
     column_port = pixel.ports[column_index]
     probe = Block(lower, upper, extra=[(column_port, None, 0, "line")],
                   left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet, outer=True,
-                  weights=weights, isolated={ROW_PORT: ROW_LINE_SLOTS})
+                  weights=weights, isolated={ROW_PORT: ROW_LINE_SLOTS}, column=column)
     probe.build()
     pixel_width = 100 * math.ceil(probe.width / 100)
     pixel_block = Block(lower, upper, through=shared + [ROW_PORT],
                   extra=[(column_port, None, 0, "line")],
                   width=pixel_width, left=COLUMN_LINE_X + GROUP_GAP, order=order, quiet=quiet, outer=True,
-                  weights=weights, isolated={ROW_PORT: ROW_LINE_SLOTS})
+                  weights=weights, isolated={ROW_PORT: ROW_LINE_SLOTS}, column=column)
     pixel_shapes = pixel_block.build()
     pixel_height = 100 * math.ceil(pixel_block.height / 100)
     column_x = pixel_block.line_x[column_port]
