@@ -67,6 +67,8 @@ ROW_LINE_SLOTS = 3    # free slots on each side of the row line
 STRAP_STEP_COST = 0.6 # one track pitch of strap, against 2 for a crossing of two plain nets
 ROW_STEPS = 6         # a strap over its own row to the far side, in track pitches
 SIDE_COST = 1.3       # one um of two neighbouring tracks, in the units of STRAP_STEP_COST
+COLUMN_STUB = 600     # source contact to strap in the channel column
+COLUMN_GAP = 500      # from the raised group's top to the column's lowest diffusion
 LOWER_ROW, UPPER_ROW = "<lower row>", "<upper row>"
 BUS_PITCH = 1000
 BUS_WIDTH = 500
@@ -83,7 +85,7 @@ ROW_PORT = "row_n"
 # line are added to these.
 QUIET_NETS = [("comparator", "ota")]
 # Nets whose load sets the pixel's speed, and how much more a crossing on them counts
-WEIGHTED_NETS = {("comparator", "ota"): 4, ("pixel", "pd"): 4, ("pixel", "hold"): 4,
+WEIGHTED_NETS = {("comparator", "ota"): 4, ("comparator", "out"): 4, ("pixel", "pd"): 4, ("pixel", "hold"): 4,
                  ("pixel", "end"): 4, ("pixel", "busy"): 4, ("pixel", "timing"): 4,
                  ("pixel", "row_n"): 2, ("pixel", "col_n"): 2}
 COLUMN_PORT = "col_n"
@@ -374,6 +376,7 @@ class Group:
         self.thick = thick
         self.fixed = fixed
         self.indent = 0  # room left free before the group
+        self.raised = False  # lifted into the channel under the column
 
 
 def fingers_of(device, count=None):
@@ -495,6 +498,22 @@ def draw_group(group, upward):
     for cx in spread(tap_low_x + 160, tap_high_x - 160, 170, 360):
         shapes.square("mcon", cx, TAP_CENTRE, 85)
     shapes.add("met1", tap_low_x + 100, TAP_CENTRE - 160, tap_high_x - 100, TAP_CENTRE + 160)
+
+    # A matched group ties its sources and dummies to its own tap strip in met1
+    if group.fixed:
+        for finger in group.fingers:
+            source, gate, drain = finger.nets
+            sides = (1, -1) if finger.mirrored else (-1, 1)
+            for side, net in zip(sides, (source, drain)):
+                if net == group.bulk:
+                    cx = finger.x + side * finger.contact
+                    shapes.add("met1", cx - 160, TAP_CENTRE, cx + 160, finger.width // 2)
+            if gate == group.bulk and source == group.bulk:
+                cx = finger.x + sides[0] * finger.contact
+                gy = finger.width + GATE_CONTACT
+                shapes.add("met1", cx - 160, finger.width // 2, cx + 160, gy + 160)
+                shapes.add("met1", min(cx, finger.x) - 160, gy - 160, max(cx, finger.x) + 160, gy + 160)
+        terminals = [t for t in terminals if t[0] != group.bulk]
     terminals.insert(0, (group.bulk, tap_x, TAP_CENTRE, "met1"))
 
     if group.kind == "p":
@@ -509,24 +528,35 @@ class Row:
         self.upward = upward
 
     def draw(self):
-        """Groups side by side from x 0, in the row's own frame (diffusion from y 0)."""
+        """Groups side by side from x 0, in the row's own frame (diffusion from y 0).
+
+        A raised group is drawn apart, into self.raised, level with the row's top.
+        """
         shapes = Shapes()
         terminals = []
+        self.raised = (Shapes(), [])
+        drawn = [(group, *draw_group(group, self.upward)) for group in self.groups]
+        top = max(s.bbox()[3] for _, s, _ in drawn)
         x = 0
-        for group in self.groups:
-            group_shapes, group_terminals = draw_group(group, self.upward)
-            x0 = group_shapes.bbox()[0]
-            dx = x + group.indent - x0
-            shapes.place(group_shapes, dx)
-            terminals += [(net, tx + dx, ty, land) for net, tx, ty, land in group_terminals]
+        for group, group_shapes, group_terminals in drawn:
+            box = group_shapes.bbox()
+            dx = x + group.indent - box[0]
+            dy = top - box[3] if group.raised else 0
+            target, target_terminals = self.raised if group.raised else (shapes, terminals)
+            target.place(group_shapes, dx, dy)
+            target_terminals += [(net, tx + dx, ty + dy, land)
+                                 for net, tx, ty, land in group_terminals]
             for finger in group.fingers:
                 finger.row_x = finger.x + dx
-            x = shapes.bbox()[2] + GROUP_GAP
+            x = box[2] + dx + GROUP_GAP
         return shapes, terminals
 
     def width(self):
         shapes, _ = self.draw()
         box = shapes.bbox()
+        if self.raised[0].boxes:
+            raised = self.raised[0].bbox()
+            box = (min(box[0], raised[0]), 0, max(box[2], raised[2]), 0)
         return box[2] - box[0]
 
 
@@ -542,6 +572,7 @@ class Column:
         self.n = n
         self.p = p
         self.beneath = beneath
+        n.mirrored = p.mirrored = True
         self.groups = [Group("column", "cmos", None, [n, p], fixed=True)]
 
     @property
@@ -577,26 +608,29 @@ class Column:
         shapes.add("nsdm", n_box[0] - 125, n_box[1] - 125, n_box[2] + 125, n_box[3] + 125)
         shapes.add("psdm", n_box[0] - 125, p_low - 125, n_box[2] + 125, p_high + 125)
 
-        # Well tap right of the p finger
-        tap_low_x = n_box[2] + 305
-        tap_x = tap_low_x + 225
+        # Well tap left of the p finger
+        tap_high_x = n_box[0] - 305
+        tap_x = tap_high_x - 225
         tap_y = snap((p_low + p_high) / 2)
-        shapes.add("tap", tap_low_x, p_low, tap_low_x + 450, p_high)
-        shapes.add("nsdm", tap_low_x - 125, p_low - 125, tap_low_x + 575, p_high + 125)
+        shapes.add("tap", tap_high_x - 450, p_low, tap_high_x, p_high)
+        shapes.add("nsdm", tap_high_x - 575, p_low - 125, tap_high_x + 125, p_high + 125)
         shapes.square("licon", tap_x, tap_y, 85)
         shapes.add("li", tap_x - 85, tap_y - 165, tap_x + 85, tap_y + 165)
         shapes.square("mcon", tap_x, tap_y, 85)
         shapes.square("met1", tap_x, tap_y, 160)
         well_high = max(p_high + 180, p_low + 660)  # nwell at least 0.84 um wide
-        shapes.add("nwell", n_box[0] - 180, p_low - 180, tap_low_x + 630, well_high)
+        shapes.add("nwell", tap_high_x - 630, p_low - 180, n_box[2] + 180, well_high)
 
-        terminals = [(n_terms[0][0], n_terms[0][1], n_terms[0][2], "lower"),
-                     (self.gate, x, n_gate, "gate"),
-                     (p_terms[0][0], p_terms[0][1], p_terms[0][2], "upper"),
-                     (self.p.device.bulk, tap_x, tap_y, "upper")]
+        # The sources lie right, towards the starving devices, so that their tracks stop
+        # short of the gate line. Their straps leave from the end of a met1 stub.
+        terminals = [(self.gate, x, n_gate, "gate"), (self.p.device.bulk, tap_x, tap_y, "upper")]
+        for (net, source_x, source_y, _), side in ((n_terms[2], "lower"), (p_terms[2], "upper")):
+            shapes.add("met1", source_x - 160, source_y - 145, source_x + COLUMN_STUB + 160,
+                       source_y + 160)
+            terminals.append((net, source_x + COLUMN_STUB, source_y, side))
         joins = {}
-        (net, drain_x, low, _), (_, _, high, _) = n_terms[2], p_terms[2]
-        if net != p_terms[2][0] or drain_x != p_terms[2][1]:
+        (net, drain_x, low, _), (_, _, high, _) = n_terms[0], p_terms[0]
+        if net != p_terms[0][0] or drain_x != p_terms[0][1]:
             raise ValueError("the column's drains are not one net")
         shapes.add("met1", drain_x - 160, low - 145, drain_x + 160, high + 145)
         terminals.append((net, drain_x, low, "lower"))
@@ -635,6 +669,7 @@ class Block:
     def build(self):
         shapes = Shapes()
         lower_shapes, lower_terms = self.lower.draw()
+        raised_shapes, raised_terms = self.lower.raised
         upper_shapes, upper_terms = self.upper.draw() if self.upper else (Shapes(), [])
         lower_box = lower_shapes.bbox()
 
@@ -644,8 +679,13 @@ class Block:
         column_terms = [(net, x + self.left, y, side) for net, x, y, side in column_terms]
         direct_points = [(net, x + self.left, y, "lower") for net, x, y, _ in lower_terms
                          if net in direct]
+        direct_points += [(net, x + self.left, y, "raised") for net, x, y, _ in raised_terms
+                          if net in direct]
         direct_points += [t for t in column_terms if t[3] == "gate"]
         lower_terms = [t for t in lower_terms if t[0] not in direct]
+        raised_terms = [t for t in raised_terms if t[0] not in direct]
+        raised = range(len(lower_terms), len(lower_terms) + len(raised_terms))
+        lower_terms += raised_terms
         upper_direct = [t for t in upper_terms if t[0] in direct]
         upper_terms = [t for t in upper_terms if t[0] not in direct]
         column_terms = [t for t in column_terms if t[3] != "gate"]
@@ -731,10 +771,26 @@ class Block:
             if above:
                 y = self.stack(above, top + ROW_TO_CHANNEL + TRACK // 2, up=False)
                 top = y - TRACK // 2
+        # The raised group climbs into the channel as far as the column above it allows,
+        # under tracks that pass over it in met3.
+        rise = 0
         if self.column:
-            direct_points = [(net, x, y + lower_y, side) if side == "lower" else (net, x, y, side)
-                             for net, x, y, side in direct_points]
-            lift = self.place_column(column_shapes, column_terms, channel_low, upper_shapes, upper_y)
+            raised_top = lower_y + raised_shapes.bbox()[3]
+            low, high = self.column_room(column_shapes, column_terms, upper_shapes, upper_y)
+            low = max(low, channel_low, raised_top + COLUMN_GAP)
+            lift = 5 * math.floor(high / 5) if high < math.inf else 5 * math.ceil(low / 5)
+            if lift < low:
+                raise ValueError("no room for the column in the channel")
+            rise = lift - COLUMN_GAP - raised_top
+        if raised_shapes.boxes:
+            shapes.place(raised_shapes, self.left, lower_y + rise)
+            for index in raised:
+                net, x, y, side = terminals[index]
+                terminals[index] = (net, x, y + rise, side)
+        if self.column:
+            direct_points = [(net, x, y + lower_y, side) if side == "lower"
+                             else (net, x, y + lower_y + rise, side) if side == "raised"
+                             else (net, x, y, side) for net, x, y, side in direct_points]
             shapes.place(column_shapes, self.left, lift)
             for net, x, y, _ in column_terms:
                 if net in joins:
@@ -856,14 +912,14 @@ class Block:
         self.terminals = terminals
         return shapes
 
-    def place_column(self, column_shapes, column_terms, channel_low, upper_shapes, upper_y):
-        """The lowest lift of the column into the channel at which its straps are clear.
+    def column_room(self, column_shapes, column_terms, upper_shapes, upper_y):
+        """The lowest and highest lift of the column into the channel.
 
         Two contacts of the column in one place must strap in opposite directions, the
         lower one down and the upper one up, and the column's well keeps the spacing of
         unrelated wells from the upper row.
         """
-        low = channel_low
+        low = -math.inf
         high = math.inf
         for net, x, y, side in column_terms:
             others = [t for t in column_terms if t[1] == x and t[0] != net]
@@ -881,10 +937,7 @@ class Block:
                            if b[0] == "nwell" and b[1] + self.left < x1 and b[3] + self.left > x0]
             if upper_wells:
                 high = min(high, min(upper_wells) - 1270 - max(b[4] for b in wells))
-        lift = 5 * math.ceil(low / 5)
-        if lift > high:
-            raise ValueError("no room for the column in the channel")
-        return lift
+        return low, high
 
     def draw_direct(self, shapes, points):
         """A net whose contacts all stand in one place joins them on one met2 line."""
@@ -1187,6 +1240,7 @@ def pixel_rows(devices, ignored=()):
         n, p = sorted(readers, key=lambda d: d.kind)
         if len(fingers_of(n)) == len(fingers_of(p)) == 1 and n.gate == p.gate:
             column = Column(fingers_of(n)[0], fingers_of(p)[0], lower_matched[0])
+            lower_matched[0].raised = True
             used |= {n.name, p.name}
 
     capacitors = [d for d in devices if d.kind == "mim"]
