@@ -67,7 +67,7 @@ ROW_LINE_SLOTS = 3    # free slots on each side of the row line
 STRAP_STEP_COST = 0.6 # one track pitch of strap, against 2 for a crossing of two plain nets
 ROW_STEPS = 6         # a strap over its own row to the far side, in track pitches
 SIDE_COST = 1.3       # one um of two neighbouring tracks, in the units of STRAP_STEP_COST
-COLUMN_STUB = 600     # source contact to strap in the channel column
+COLUMN_STUB = 900     # source contact to strap in the channel column
 COLUMN_GAP = 500      # from the raised group's top to the column's lowest diffusion
 LOWER_ROW, UPPER_ROW = "<lower row>", "<upper row>"
 BUS_PITCH = 1000
@@ -582,8 +582,7 @@ class Column:
     def draw(self):
         """The column in the row frame in x, with the n diffusion from y 0.
 
-        Returns the shapes, the terminals as (net, x, y, side) and the drain joins as
-        net: (x, y low, y high).
+        Returns the shapes and the terminals as (net, x, y, side).
         """
         fingers = self.beneath.fingers
         x = snap((fingers[0].row_x + fingers[-1].row_x) / 2)
@@ -628,14 +627,15 @@ class Column:
             shapes.add("met1", source_x - 160, source_y - 145, source_x + COLUMN_STUB + 160,
                        source_y + 160)
             terminals.append((net, source_x + COLUMN_STUB, source_y, side))
-        joins = {}
+
+        # The drains join on their own side and strap down from under the well tap
         (net, drain_x, low, _), (_, _, high, _) = n_terms[0], p_terms[0]
         if net != p_terms[0][0] or drain_x != p_terms[0][1]:
             raise ValueError("the column's drains are not one net")
         shapes.add("met1", drain_x - 160, low - 145, drain_x + 160, high + 145)
-        terminals.append((net, drain_x, low, "lower"))
-        joins[net] = (drain_x, low, high)
-        return shapes, terminals, joins
+        shapes.add("met1", tap_x - 160, low - 145, drain_x + 160, low + 160)
+        terminals.append((net, tap_x, low, "lower"))
+        return shapes, terminals
 
 
 # BLOCK: TWO ROWS AROUND ONE CHANNEL
@@ -674,7 +674,7 @@ class Block:
         lower_box = lower_shapes.bbox()
 
         # The column's gate net runs on one met2 line and takes no track.
-        column_shapes, column_terms, joins = self.column.draw() if self.column else (Shapes(), [], {})
+        column_shapes, column_terms = self.column.draw() if self.column else (Shapes(), [])
         direct = {net for net, _, _, side in column_terms if side == "gate"}
         column_terms = [(net, x + self.left, y, side) for net, x, y, side in column_terms]
         direct_points = [(net, x + self.left, y, "lower") for net, x, y, _ in lower_terms
@@ -793,9 +793,6 @@ class Block:
                              else (net, x, y, side) for net, x, y, side in direct_points]
             shapes.place(column_shapes, self.left, lift)
             for net, x, y, _ in column_terms:
-                if net in joins:
-                    low, high = joins[net][1:]
-                    y = min(max(self.track_y[net] - lift, low), high)
                 terminals.append((net, x, y + lift, "middle"))
             direct_points = [(net, x, y + lift, side) if side == "gate" else (net, x, y, side)
                              for net, x, y, side in direct_points]
