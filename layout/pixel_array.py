@@ -85,9 +85,10 @@ ROW_PORT = "row_n"
 # line are added to these.
 QUIET_NETS = [("comparator", "ota")]
 # Nets whose load sets the pixel's speed, and how much more a crossing on them counts
-WEIGHTED_NETS = {("comparator", "ota"): 4, ("comparator", "out"): 4, ("pixel", "pd"): 4, ("pixel", "hold"): 4,
-                 ("pixel", "end"): 4, ("pixel", "busy"): 4, ("pixel", "timing"): 4,
-                 ("pixel", "row_n"): 2, ("pixel", "col_n"): 2}
+WEIGHTED_NETS = {("comparator", "ota"): 4, ("comparator", "out"): 4, ("pixel", "pd"): 4,
+                 ("pixel", "hold"): 4, ("pixel", "end"): 8, ("pixel", "busy"): 4,
+                 ("pixel", "timing"): 4, ("pixel", "spike_n"): 4, ("pixel", "row_n"): 2,
+                 ("pixel", "col_n"): 2}
 COLUMN_PORT = "col_n"
 
 
@@ -572,7 +573,6 @@ class Column:
         self.n = n
         self.p = p
         self.beneath = beneath
-        n.mirrored = p.mirrored = True
         self.groups = [Group("column", "cmos", None, [n, p], fixed=True)]
 
     @property
@@ -607,33 +607,31 @@ class Column:
         shapes.add("nsdm", n_box[0] - 125, n_box[1] - 125, n_box[2] + 125, n_box[3] + 125)
         shapes.add("psdm", n_box[0] - 125, p_low - 125, n_box[2] + 125, p_high + 125)
 
-        # Well tap left of the p finger
-        tap_high_x = n_box[0] - 305
-        tap_x = tap_high_x - 225
+        # Well tap right of the p finger
+        tap_x = n_box[2] + 530
         tap_y = snap((p_low + p_high) / 2)
-        shapes.add("tap", tap_high_x - 450, p_low, tap_high_x, p_high)
-        shapes.add("nsdm", tap_high_x - 575, p_low - 125, tap_high_x + 125, p_high + 125)
+        shapes.add("tap", tap_x - 225, p_low, tap_x + 225, p_high)
+        shapes.add("nsdm", tap_x - 350, p_low - 125, tap_x + 350, p_high + 125)
         shapes.square("licon", tap_x, tap_y, 85)
         shapes.add("li", tap_x - 85, tap_y - 165, tap_x + 85, tap_y + 165)
         shapes.square("mcon", tap_x, tap_y, 85)
         shapes.square("met1", tap_x, tap_y, 160)
         well_high = max(p_high + 180, p_low + 660)  # nwell at least 0.84 um wide
-        shapes.add("nwell", tap_high_x - 630, p_low - 180, n_box[2] + 180, well_high)
+        shapes.add("nwell", n_box[0] - 180, p_low - 180, tap_x + 405, well_high)
 
-        # The sources lie right, towards the starving devices, so that their tracks stop
-        # short of the gate line. Their straps leave from the end of a met1 stub.
+        # The source straps leave from the end of a met1 stub, away from the gate line
         terminals = [(self.gate, x, n_gate, "gate"), (self.p.device.bulk, tap_x, tap_y, "upper")]
-        for (net, source_x, source_y, _), side in ((n_terms[2], "lower"), (p_terms[2], "upper")):
-            shapes.add("met1", source_x - 160, source_y - 145, source_x + COLUMN_STUB + 160,
-                       source_y + 160)
-            terminals.append((net, source_x + COLUMN_STUB, source_y, side))
+        for (net, source_x, source_y, _), side in ((n_terms[0], "lower"), (p_terms[0], "upper")):
+            stub_x = source_x - COLUMN_STUB
+            shapes.add("met1", stub_x - 160, source_y - 145, source_x + 160, source_y + 160)
+            terminals.append((net, stub_x, source_y, side))
 
-        # The drains join on their own side and strap down from under the well tap
-        (net, drain_x, low, _), (_, _, high, _) = n_terms[0], p_terms[0]
-        if net != p_terms[0][0] or drain_x != p_terms[0][1]:
+        # The drains join and strap down from under the well tap
+        (net, drain_x, low, _), (_, _, high, _) = n_terms[2], p_terms[2]
+        if net != p_terms[2][0] or drain_x != p_terms[2][1]:
             raise ValueError("the column's drains are not one net")
         shapes.add("met1", drain_x - 160, low - 145, drain_x + 160, high + 145)
-        shapes.add("met1", tap_x - 160, low - 145, drain_x + 160, low + 160)
+        shapes.add("met1", drain_x - 160, low - 145, tap_x + 160, low + 160)
         terminals.append((net, tap_x, low, "lower"))
         return shapes, terminals
 
