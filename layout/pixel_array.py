@@ -82,7 +82,8 @@ MATCHED = [
 ]
 ROW_PORT = "row_n"
 # Nets kept a free track away from their neighbours: the pixel's own pins and the row
-# line are added to these.
+# line are added to these. A quiet net on the gates of one n and one p device runs on
+# a met2 line of its own through the column that those two form in the channel.
 QUIET_NETS = [("comparator", "ota")]
 # Nets whose load sets the pixel's speed, and how much more a crossing on them counts
 WEIGHTED_NETS = {("comparator", "ota"): 4, ("comparator", "out"): 4, ("pixel", "pd"): 4,
@@ -644,7 +645,8 @@ class Block:
     Lower-row terminals reach their track on a met2 strap, upper-row terminals on a
     met4 strap, so the straps of the two rows never meet and a strap only touches
     its own track. With outer set, a net that one row alone reaches may instead run
-    on a track beyond that row, its strap crossing the row.
+    on a track beyond that row, its strap crossing the row. A column, if given, stands
+    in the channel above the lower row's raised group.
     """
 
     def __init__(self, lower, upper=None, through=(), width=None, left=0, extra=None,
@@ -1198,9 +1200,9 @@ def pixel_rows(devices, ignored=()):
 
     The thick-oxide device opens the upper row beside the input pair, and the n mirror
     opens the lower row right below the pair, centre under centre, so that pd, the OTA
-    output and the mirror node stay short. Other p devices follow in the upper row and
-    other n devices in the lower, each row led by the devices whose gates are on a
-    quiet net, next to the matched group.
+    output and the mirror node stay short. The n and the p device on a quiet gate net
+    form a column in the channel over the mirror. Other p devices follow in the upper
+    row and other n devices in the lower.
     """
     by_local = {(d.parent, d.local): d for d in devices}
     matched = []
