@@ -29,14 +29,16 @@ xstart_hold start vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds start low thr
 * REFERENCE BRANCHES
 * Each line ends in a diode of the same width and length as the devices that mirror it,
 * because narrow sky130 devices are binned apart and a W ratio would not hold.
-* Two core units on the tail line, because 90 nA tails missed the 0.5 us delay at the slow corner.
-xref_vbp_n1 vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core unit, 86 nA
-xref_vbp_n2 vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core unit, 86 nA
-xref_vbp_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the OTA tail
+* The tails carry two core units, because 90 nA tails missed the 0.5 us delay at the slow
+* corner. One unit into two tail devices in series sets them, which saves a unit of supply.
+xref_vbp_n vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core unit, 86 nA
+xref_vbp_p1 vbp vbp vbp_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the OTA tail
+xref_vbp_p2 vbp_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the OTA tail
 
-xref_vbn_s_p1 vbn_s vpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core unit, 86 nA
-xref_vbn_s_p2 vbn_s vpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core unit, 86 nA
-xref_vbn_s_n vbn_s vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the starved pull-downs
+* The starved pull-downs need no precise ratio, so a half unit into a diode four times
+* as long sets them near 170 nA and saves 130 nA of reference current.
+xref_vbn_s_p vbn_s vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, 43 nA
+xref_vbn_s_n vbn_s vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pull-downs of L 2 carry about 4 times
 
 xref_vbp_s_n vbp_s vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, 43 nA
 xref_vbp_s_p1 vbp_s vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units, 11 nA/um

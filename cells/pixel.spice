@@ -78,13 +78,16 @@ xramp_en_n ramp_en busy_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 xramp_pre timing ramp_en ramp_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; precharge at rest
 xramp_pre_s ramp_top vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 nA, keeps end high until the latch flips
 xramp_sw timing ramp_en ramp_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sink on during the request
-xramp_sink ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 40 nA ramp
+xramp_sink ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=2 ad=1.22 as=1.22 pd=8.98 ps=8.98 ; 42 nA ramp
 xramp_cap vss timing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate capacitance beside the drawn timing net
 
 * END OF REQUEST
+* An inverter on the ramp trips between the two thresholds, so its trip rises with the
+* supply and the ramp's swing grows less than with a trip at the nfet threshold. Its
+* crowbar lasts only while the ramp passes the trip.
 xend_sw end_top busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on during the request
-xend_p end vbp end_top vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 180 nA into the drawn end net
-xend_n end timing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; trips near its threshold
+xend_p end timing end_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xend_n, trip below mid-supply
+xend_n end timing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum for the ramp load
 
 * REQUEST
 xrow row_n busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum

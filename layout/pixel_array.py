@@ -48,6 +48,7 @@ STRAP2_WIDTH = 140    # met2 strap, narrow where it crosses the tracks
 STRAP4_WIDTH = 300    # met4 strap
 CONTACT_TO_GATE = 140 # licon centre to gate edge
 DIFF_PAST_CONTACT = 145
+LICON_ENCLOSURE = 40  # diffusion around a contact, along the finger
 ENDCAP = 130
 GATE_CONTACT = 330    # poly licon centre above the diffusion
 TAP_LOW, TAP_HIGH = -1200, -780
@@ -338,7 +339,7 @@ def draw_finger(finger, x):
     sides = (1, -1) if finger.mirrored else (-1, 1)
     for side, net in zip(sides, (finger.nets[0], finger.nets[2])):
         cx = x + side * contact
-        licons = spread(0, width, 170, 340)
+        licons = spread(LICON_ENCLOSURE, width - LICON_ENCLOSURE, 170, 340)
         for cy in licons:
             shapes.square("licon", cx, cy, 85)
         li_low, li_high = licons[0] - 165, licons[-1] + 165
@@ -438,6 +439,23 @@ def draw_capacitors(group):
     return shapes, terminals
 
 
+def facing_nets(previous, finger):
+    """The net on the right side of previous and the one on the left side of finger."""
+    right = previous.nets[0] if previous.mirrored else previous.nets[2]
+    left = finger.nets[2] if finger.mirrored else finger.nets[0]
+    return right, left
+
+
+def shares_diffusion(group, previous, finger):
+    """Neighbours in a matched group on one net share their diffusion and contacts.
+
+    The two drains of the inner device then form one junction on the output.
+    """
+    right, left = facing_nets(previous, finger)
+    return (group.fixed and right == left and previous.width == finger.width
+            and not finger.space_before and not (previous.low_vt or finger.low_vt))
+
+
 def draw_group(group, upward):
     """Draw a group from x 0. upward is False for a row whose channel lies below it."""
     if group.kind == "mim":
@@ -454,6 +472,8 @@ def draw_group(group, upward):
         gap = SPECIAL_GAP if finger.low_vt else 0
         if previous is None:
             gate_x = x + finger.contact + gap
+        elif shares_diffusion(group, previous, finger):
+            gate_x += previous.contact + finger.contact
         else:
             step = previous.contact + finger_gap + finger.contact + finger.space_before
             if previous.low_vt or finger.low_vt:
@@ -622,8 +642,12 @@ class Column:
 
         # The source straps leave from the end of a met1 stub, away from the gate line
         terminals = [(self.gate, x, n_gate, "gate"), (self.p.device.bulk, tap_x, tap_y, "upper")]
+        # A stub that would reach the straps of the inner gates beneath stops halfway
+        inner = max(f.row_x for f in fingers if f.row_x < x)
         for (net, source_x, source_y, _), side in ((n_terms[0], "lower"), (p_terms[0], "upper")):
             stub_x = source_x - COLUMN_STUB
+            if x - inner < 2 * COLUMN_STUB:
+                stub_x = snap((x + inner) / 2)
             shapes.add("met1", stub_x - 160, source_y - 145, source_x + 160, source_y + 160)
             terminals.append((net, stub_x, source_y, side))
 
