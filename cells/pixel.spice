@@ -77,11 +77,9 @@ xramp_en_p ramp_en busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 
 xramp_en_n ramp_en busy_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xramp_pre timing ramp_en ramp_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; precharge at rest
 xramp_pre_s ramp_top vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 nA, keeps end high until the latch flips
-* The switch sits below the sink, so timing starts its ramp from the supply. With the
-* switch above, timing shared its charge with the sink's drain and fell from 1.98 V to
-* 1.17 V at once, and the width followed the drawn capacitance of both nets.
-xramp_sw ramp_tail ramp_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sink on during the request
-xramp_sink timing vbn_w ramp_tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 120 nA, its drain junction is most of the ramp load
+xramp_sw timing ramp_en ramp_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sink on during the request
+xramp_sink ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=2 ad=1.22 as=1.22 pd=8.98 ps=8.98 ; 42 nA ramp
+xramp_cap vss timing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate capacitance beside the drawn timing net
 
 * END OF REQUEST
 * An inverter on the ramp trips between the two thresholds, so its trip rises with the
