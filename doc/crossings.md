@@ -33,12 +33,12 @@ Both rows are met at both crossings. The request width moves by a factor of 2.2 
 
 ### Bias (`startup` bench)
 
-These were run on the pixel before the mend. The bias cell did not change, and the pixels only load its lines with the external reset held.
+These were run with the bias cell and pixel as they now stand, with `signoff sim` (commands below).
 
 | Figure | Unit | slow, cold, passives fast | fast, hot, low supply | fast, hot, passives slow |
 |---|---|---|---|---|
-| startup.iref_error_pct | % | 0 | 0 | 0 |
-| startup.tail_na | nA | 189.37 | 224.03 | 182.98 |
+| startup.iref_error_pct | % | 0.011 | 0.0054 | 0.0076 |
+| startup.tail_na | nA | 174.18 | 203.75 | 164.02 |
 
 ### Commands
 
@@ -64,7 +64,6 @@ The precharge is now starved at 20 nA from `vbp_s`, so `end` stays high for abou
 
 ## Runs not made
 
-- The bias start-up was run on the schematic, with the earlier pixel. It was not rerun after the later pixel changes.
+- The bias start-up was run on the bias schematic with `signoff sim`, because it has no row in signoff/crossings.toml.
 - Only the shortest bench of each analog block was run. `linearity`, `pixel_mc`, `supply`, `array` and `array_scan` were not run at any crossing, and no mismatch sample was run there.
 - The readout was not run at the crossings. Its logic simulation has no process corner, and its flow times its own slow and fast corners.
-- The bias start-up has no row in signoff/crossings.toml, so `signoff run` does not run it there. Its figures above are from `signoff sim`.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each note gives what failed, its cause, its fix and the run that showed it. Every figure is from the schematic with estimated wire loads, at the corner named.
+Each note gives what failed, its cause, its fix and the run that showed it. A figure is from the schematic with estimated wire loads, at the corner named, unless the note says that it is from the extracted array.
 
 ## Narrow bias mirrors missed their currents
 
@@ -137,10 +137,41 @@ Each note gives what failed, its cause, its fix and the run that showed it. Ever
 
 ## Comparator delay on the drawn array
 
-- Failed: `pixel.delay_us` is 0.60 us at tt and 0.73 us at slow on the extracted array, against 0.5 us. It was 0.29 us and 0.35 us on the schematic.
-- Cause: the OTA output carries 9.4 fF of drawn wiring against 0.3 fF estimated. Its six terminals lie in both device rows, and the starved inverter sits about 13 um from the pair's drains. The delay grows roughly with the square root of that node's capacitance.
-- Fix: none yet. A larger tail current would break the supply row. The next step is a layout that joins the pair's drain fingers locally and places the starved inverter beside them. The row stays in signoff/pending.
-- Run: `signoff sim signoff/pucsunspike.toml pixel --corner slow`.
+- Failed: `pixel.delay_us` was 0.60 us at tt and 0.73 us at slow on the extracted array, against 0.5 us. It was 0.29 us and 0.35 us on the schematic.
+- Cause: the OTA output carried 9.4 fF of drawn wiring against 0.3 fF estimated. Its six terminals lay in both device rows, and the starved inverter sat about 13 um from the pair's drains. For a ramp input the delay grows with the square root of that node's capacitance, and the devices on it add about 4.7 fF of their own.
+- Fix: the starved inverter is drawn in the channel right above the mirror's centre, and one straight met2 line joins the mirror's inner drains, the inverter's gate and the pair's inner drains (1.86 fF of wiring, 0.504 us at slow). The two inner fingers of the pair and of the mirror then share one drain diffusion, which halves the drain junction on the output (1.65 fF of wiring, 0.453 us at slow, 0.368 us at tt, 0.277 us at fast, extracted). A larger tail current was not used, because it would add to the supply row's miss.
+- Run: `signoff sim signoff/pucsunspike.toml pixel --corner slow` after each step, and at tt and fast at the end.
+
+## Metal 2 spacing once the inner drains were shared
+
+- Failed: `signoff run signoff/pixel_array.toml --only drc` gave 320 Magic and 48 KLayout metal 2 spacing errors, 20 and 3 in each pixel.
+- Cause: sharing the drain moved the mirror's inner gates 300 nm towards the centre, and the channel inverter's source straps, on stubs of fixed length, ended 240 nm from the gate straps below.
+- Fix: a stub that would reach the inner gate straps of the group below stops halfway between them and the output line.
+- Run: the same command.
+
+## Contacts too near the end of a 1.6 um finger
+
+- Failed: with the ramp sink at W 4.8 um, drawn as three fingers of 1.6 um, Magic found 192 contacts with less than 0.04 um of diffusion around them (licon.5a).
+- Cause: the contacts were spread over the whole finger width, and five of them fit in 1.6 um with 35 nm left at each end.
+- Fix: the contacts are spread over the finger width less 40 nm at each end. Every width used before keeps the same contacts.
+- Run: `signoff run signoff/pixel_array.toml --only drc`.
+
+## Request width over the corners and crossings
+
+- Failed: on the extracted array the request low time spanned 316 ns (ss, 1.62 V, 0 C, passives low) to 708 ns (ff, 1.98 V, 70 C, passives high), against the 300 ns to 600 ns that it is sized for.
+- Cause: the ramp ran down to the threshold of a single nfet loaded by 180 nA, so its swing grew with the supply and with a lower threshold, while its current follows the bias resistor.
+- Fix, in part: the end of the ramp is read by an inverter, whose trip rises with the supply, and the sink is sized for 42 nA. The range became 275 ns (ff, 1.62 V, 70 C) to 557 ns (ff, 1.98 V, 70 C, passives high), a spread of 2.03 against 2.24. The low end misses the aim by 25 ns, and a spread over 2 leaves no width that meets both ends. The row (250 ns to 1 us) and pairing are met everywhere.
+- Still open: the switch sits above the sink, so when it closes `timing` shares its charge with the sink's drain and falls from 1.98 V to 1.17 V at once. The width then follows the drawn capacitance of two nets, and a sink 5% wider, which also moved the placement, shortened the requests by 20%.
+- Tried and taken out: with the switch below the sink the ramp started from the supply, and a sink of W 6 um and L 1 um gave 336 ns to 590 ns over the same corners and crossings. But each sink's gate charge then kicked the shared `vbn_w` line as its source fell, by 24 mV for about a microsecond at ss, 1.62 V, 0 C with passives low. With all 16 pixels at 1 nA the line swung from 0.383 V to 0.467 V, and the supply current at ff rose from 5.11 uA to 5.49 uA. That swing changes every pixel's ramp current several fold, so the switch went back above the sink. A stiffer `vbn_w` would allow it.
+- Run: `signoff sim signoff/pucsunspike.toml pixel --corner slow,tt,fast -j 3` and `signoff sim signoff/crossings.toml pixel --corner slow_cold_passives_fast,fast_hot_passives_slow -j 2` after each change, `signoff sim signoff/pucsunspike.toml supply --corner fast`, and for the waveforms the pixel and supply benches with inner nodes saved, outside the tree.
+
+## Supply current on the drawn array
+
+- Failed: `supply.idd_ua` was 5.78 uA at ff, 1.8 V, 27 C on the extracted array, against 5 uA (4.91 uA at tt).
+- Cause: the 16 comparator tails took 3.3 uA, the bias cell 0.63 uA, and the line pull-ups and the charge of each spike the rest. The end stage also drew 180 nA for the whole ramp.
+- Fix: in steps, each measured with `signoff sim signoff/pucsunspike.toml supply --corner fast`. One core unit into two tail devices in series, and a half unit into a diode of L 8 um for the starved pull-downs, gave 5.66 uA. The comparator drawn on one line, with the wiring that came with it, gave 5.25 uA. The inverter at the end of the ramp, which draws current only while the ramp passes its trip, gave 5.11 uA. The second tail device 10% shorter (tails 6% lower, delay at slow 0.453 us to 0.467 us) and a half unit into two pull-up devices in series gave 4.90 uA at ff and 4.24 uA at tt, extracted.
+- Note: the margin is 2%. The tails still take two thirds of the supply, and the delay at slow leaves them little room.
+- Run: the command above after each step.
 
 ## A spurious reset at the start of the scan run
 
