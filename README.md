@@ -18,26 +18,26 @@ pucsunspike is a 4 by 4 array of self-resetting spiking pixels for the digital s
 
 ## Results
 
-The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`) run the schematic pixel with the extracted wiring capacitance of its nets as bench capacitors. Every figure below is from the `signoff run` inside `.ci/run` on a fresh clone of this tree, which passed in 27 min 47 s wall (8,494 s CPU) on 8 cores.
+The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`) run the schematic pixel with the extracted wiring capacitance of its nets as bench capacitors. Every figure below is from the `signoff run` inside `.ci/run` on a fresh clone of this tree, which passed in 24 min 42 s wall (7,610 s CPU) on 8 cores.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| spike rate at 1 nA, VTH 0.25 V (kHz, extracted) | at least 90 | 103.6 | 102.9 | 104.0 |
-| threshold crossing to request edge (us, extracted) | at most 0.5 | 0.598 | 0.731 | 0.452 |
-| request low time at 1 nA, 100 pA and 10 pA (ns, extracted) | 250 to 1000 | 463 to 519 | 437 to 481 | 457 to 516 |
+| spike rate at 1 nA, VTH 0.25 V (kHz, extracted) | at least 90 | 107.8 | 107.2 | 108.2 |
+| threshold crossing to request edge (us, extracted) | at most 0.5 | 0.381 | 0.467 | 0.287 |
+| request low time at 1 nA, 100 pA and 10 pA (ns, extracted) | 250 to 1000 | 412 to 459 | 479 to 535 | 343 to 394 |
 | resets without one request, or requests without a reset (extracted) | 0 | 0 | 0 | 0 |
-| `pd` after reset (mV, extracted) | budget -60 | -9.8 | -12.2 | -8.0 |
-| rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | 0.987 | 0.992 | 0.870 |
-| rate per unit current at 1 nA over 100 pA | 0.8 to 1.2 | 0.942 | 0.933 | 0.961 |
-| relative sigma of the 1 nA rate, 30 samples | at most 0.03 | 0.0165 to 0.0172 over the three corners | | |
-| relative sigma of the 10 pA rate, 30 samples (stretch) | at most 0.12 | 0.0182 to 0.0308 over the three corners | | |
+| `pd` after reset (mV, extracted) | budget -60 | -7.0 | -9.4 | -5.8 |
+| rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | 0.984 | 0.987 | 0.868 |
+| rate per unit current at 1 nA over 100 pA | 0.8 to 1.2 | 0.953 | 0.947 | 0.971 |
+| relative sigma of the 1 nA rate, 30 samples | at most 0.03 | 0.0170 | 0.0171 | 0.0170 |
+| relative sigma of the 10 pA rate, 30 samples (stretch) | at most 0.12 | 0.0185 | 0.0183 | 0.0313 |
 | pairing errors in every mismatch sample | 0 | 0 | 0 | 0 |
-| array supply at 1.8 V, 27 C, by process (uA, extracted) | at most 5 | 4.91 | 4.35 | 5.78 |
+| array supply at 1.8 V, 27 C, by process (uA, extracted) | at most 5 | 4.24 | 3.79 | 4.90 |
 | spot run errors, 500 cycles (extracted) | 0 | 0 | 0 | 0 |
 | scan run errors, every pixel in turn (extracted) | 0 | 0 | 0 | 0 |
-| bias current error after a 1 ms ramp (%) | at most 5 | 0.005 | 0.008 | 0.005 |
+| bias current error after a 1 ms ramp (%) | at most 5 | 0.006 | 0.015 | 0.006 |
 
-At ff, 1.62 V, 70 C the request low time is 328 ns to 365 ns with no pairing error. The spot run reported addresses 5 and 6 four times each and 9 and 10 five times each, with no other address and one collision. The delay and the supply current miss on the extracted array and stand in signoff/pending. The two passive crossings (signoff/crossings.toml) and the drawn array on its own (signoff/pixel_array.toml, DRC and LVS clean, 102.8 kHz at slow) are recorded in doc/crossings.md and below.
+At ff, 1.62 V, 70 C the request low time is 281 ns to 313 ns with no pairing error. The spot run at tt reported addresses 5 and 6 four times each and 9 and 10 five times each, with no other address and no collision. Every row of the built parts is met. The request width misses the 300 ns to 600 ns that it is sized for at the fast, hot, low-supply crossing and where two pixels fire close together at the fast, hot, passives-slow crossing, and stands in signoff/pending. The supply row at ff has a margin of 2%. The two passive crossings (signoff/crossings.toml) and the drawn array on its own (signoff/pixel_array.toml, DRC and LVS clean, 106.9 kHz to 107.6 kHz over the three corners) are recorded in doc/crossings.md and below.
 
 ## Blocks
 

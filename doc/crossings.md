@@ -20,16 +20,16 @@ Pixel 5 is lit at 1 nA, pixel 10 at 100 pA and pixel 15 at 10 pA, each starting 
 
 | Figure | Unit | slow, cold, passives fast | fast, hot, passives slow |
 |---|---|---|---|
-| pixel.rate_khz | kHz | 103.6 | 103.8 |
-| pixel.delay_us | us | 0.6237 | 0.5291 |
-| pixel.pd_reset_mv | mV | -15.42 | -5.108 |
-| pixel.req_low_1n_ns | ns | 316.4 | 658.4 |
-| pixel.req_low_100p_ns | ns | 316.8 | 644.4 |
-| pixel.req_low_10p_ns | ns | 317.3 | 659.6 |
-| pixel.req_low_ns, least and greatest | ns | 316.4 and 347.4 | 644.4 and 708 |
+| pixel.rate_khz | kHz | 108 | 107.7 |
+| pixel.delay_us | us | 0.3851 | 0.3496 |
+| pixel.pd_reset_mv | mV | -11.94 | -3.711 |
+| pixel.req_low_1n_ns | ns | 358.5 | 467.6 |
+| pixel.req_low_100p_ns | ns | 359 | 488.2 |
+| pixel.req_low_10p_ns | ns | 359.6 | 491.7 |
+| pixel.req_low_ns, least and greatest | ns | 358.5 and 397.6 | 467.6 and 622.5 |
 | pixel.pairing_errors | | 0 | 0 |
 
-Both rows are met at both crossings. The request width moves by a factor of 2.2 between them, so it leaves the 300 ns to 600 ns that it is sized for at fast, hot, passives slow. The ramp current and the line pull-ups follow the poly resistor, and the extracted request lines (26 fF to 35 fF) make the pull-up's share of the width larger than on the schematic. The delay misses the main configuration's 0.5 us at both crossings, as it does at the corners (see the README).
+Both rows are met at both crossings. The request widths were brought closer together by reading the end of the ramp with an inverter (see doc/design_notes.md), but at fast, hot, passives slow the 100 pA pixel's second request, which started 0.2 us after the 10 pA pixel's, was 622.5 ns long, over the 600 ns that the width is sized for. At the fast, hot, low-supply crossing the widths are 281 ns to 313 ns. Both misses stand in signoff/pending. The delay meets 0.5 us at both crossings.
 
 ### Bias (`startup` bench)
 

@@ -160,7 +160,7 @@ Each note gives what failed, its cause, its fix and the run that showed it. A fi
 
 - Failed: on the extracted array the request low time spanned 316 ns (ss, 1.62 V, 0 C, passives low) to 708 ns (ff, 1.98 V, 70 C, passives high), against the 300 ns to 600 ns that it is sized for.
 - Cause: the ramp ran down to the threshold of a single nfet loaded by 180 nA, so its swing grew with the supply and with a lower threshold, while its current follows the bias resistor.
-- Fix, in part: the end of the ramp is read by an inverter, whose trip rises with the supply, and the sink is sized for 42 nA. The range became 275 ns (ff, 1.62 V, 70 C) to 557 ns (ff, 1.98 V, 70 C, passives high), a spread of 2.03 against 2.24. The low end misses the aim by 25 ns, and a spread over 2 leaves no width that meets both ends. The row (250 ns to 1 us) and pairing are met everywhere.
+- Fix, in part: the end of the ramp is read by an inverter, whose trip rises with the supply, and the sink is sized for 42 nA. The range became 275 ns (ff, 1.62 V, 70 C) to 557 ns (ff, 1.98 V, 70 C, passives high), a spread of 2.03 against 2.24. The low end misses the aim by 25 ns, and a spread over 2 leaves no width that meets both ends. The row (250 ns to 1 us) and pairing are met everywhere. After the supply trims of the next note, the CI run gave 281 ns at ff, 1.62 V, 70 C and up to 622.5 ns at ff, 1.98 V, 70 C with passives high, the latter for a 100 pA request that started 0.2 us after a 10 pA one.
 - Still open: the switch sits above the sink, so when it closes `timing` shares its charge with the sink's drain and falls from 1.98 V to 1.17 V at once. The width then follows the drawn capacitance of two nets, and a sink 5% wider, which also moved the placement, shortened the requests by 20%.
 - Tried and taken out: with the switch below the sink the ramp started from the supply, and a sink of W 6 um and L 1 um gave 336 ns to 590 ns over the same corners and crossings. But each sink's gate charge then kicked the shared `vbn_w` line as its source fell, by 24 mV for about a microsecond at ss, 1.62 V, 0 C with passives low. With all 16 pixels at 1 nA the line swung from 0.383 V to 0.467 V, and the supply current at ff rose from 5.11 uA to 5.49 uA. That swing changes every pixel's ramp current several fold, so the switch went back above the sink. A stiffer `vbn_w` would allow it.
 - Run: `signoff sim signoff/pucsunspike.toml pixel --corner slow,tt,fast -j 3` and `signoff sim signoff/crossings.toml pixel --corner slow_cold_passives_fast,fast_hot_passives_slow -j 2` after each change, `signoff sim signoff/pucsunspike.toml supply --corner fast`, and for the waveforms the pixel and supply benches with inner nodes saved, outside the tree.
