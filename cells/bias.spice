@@ -27,8 +27,9 @@ xstart_charge start vpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.
 xstart_hold start vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds start low through a 1 ms ramp
 
 * REFERENCE BRANCHES
-* Each line ends in a diode of the same width and length as the devices that mirror it,
-* because narrow sky130 devices are binned apart and a W ratio would not hold.
+* Each line ends in diodes of the same width as the devices that mirror it, because narrow
+* sky130 devices are binned apart and a W ratio would not hold. Ratios come from counting
+* units, or from longer diodes or diodes in series where a line needs less reference current.
 * The tails carry two core units, because 90 nA tails missed the 0.5 us delay at the slow
 * corner. One unit into two tail devices in series sets them, which saves a unit of supply.
 xref_vbp_n vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core unit, 86 nA

@@ -1,7 +1,7 @@
 .subckt comparator inp inn out vbp vbn_s vbp_s vdd vss
 
 * OTA
-xtail common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 180 nA from vbp
+xtail common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 165 nA from vbp
 xinp mirror inp common common sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 um2 for offset
 xinn ota inn common common sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.28 as=0.58 pd=2.56 ps=4.58 ; matched to xinp, its two fingers share a drain
 xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6 um2 for offset
