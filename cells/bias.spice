@@ -52,4 +52,12 @@ xref_vbn_w_n2 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.1
 xref_vbp_pu_n vbp_pu vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, about 40 nA
 xref_vbp_pu_p1 vbp_pu vbp_pu vbp_pu_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; two pull-up units in series
 xref_vbp_pu_p2 vbp_pu_mid vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; as one pull-up unit
+* Each request pulls a row and a column line down through the pull-ups' gate overlap, which
+* kicked vbp_pu by about 28 mV for microseconds and slowed the rise of any other line then
+* released. The pull-ups' own gates hold about 0.3 pF; 2.8 pF of pfet gate to vdd held the
+* line within 12 mV, and it keeps the line steady against vdd.
+xdecap_pu1 vdd vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.7 pF
+xdecap_pu2 vdd vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.7 pF
+xdecap_pu3 vdd vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.7 pF
+xdecap_pu4 vdd vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.7 pF
 .ends bias

@@ -65,6 +65,10 @@ UNDER_WEIGHT = 0.25   # track length as costly as 1 nm of line over lower metal
 LINE_ROOM = 600       # how far a line may pass the last device
 LINE_GAP = 800        # added between two upper fingers to let a line pass
 ROW_LINE_SLOTS = 3    # free slots on each side of the row line
+# A ground line in the outermost free slot on each side of the row line. Without them the
+# row line's neighbours were the vbn_w and vbn_s bias lines, 6.9 fF and 7.1 fF away, and
+# each request dipped vbn_w by about 25 mV and slowed every ramp then running.
+SHIELD_NET = "vss"
 STRAP_STEP_COST = 0.6 # one track pitch of strap, against 2 for a crossing of two plain nets
 ROW_STEPS = 6         # a strap over its own row to the far side, in track pitches
 SIDE_COST = 1.3       # one um of two neighbouring tracks, in the units of STRAP_STEP_COST
@@ -1383,6 +1387,12 @@ def build(netlist_dir, gds_path, png_path=None):
     pixel_shapes = pixel_block.build()
     pixel_height = 100 * math.ceil(pixel_block.height / 100)
     column_x = pixel_block.line_x[column_port]
+    if SHIELD_NET not in shared:
+        raise ValueError(f"the row line's shield net {SHIELD_NET} doesn't run through the pixel")
+    row_y = pixel_block.track_y[ROW_PORT]
+    shield_y = [row_y - ROW_LINE_SLOTS * TRACK, row_y + ROW_LINE_SLOTS * TRACK]
+    for y in shield_y:
+        pixel_shapes.add("met3", 0, y - TRACK_WIDTH // 2, pixel_width, y + TRACK_WIDTH // 2)
     pixel_shapes.add("met4", column_x - 170, 0, column_x + 170, pixel_height)
 
     layout = db.Layout()
@@ -1493,10 +1503,12 @@ def build(netlist_dir, gds_path, png_path=None):
         ys = []
         if net in shared:
             for row in range(rows):
-                y = row * pixel_height + pixel_block.track_y[net]
-                shapes.add("met3", x - 300, y - TRACK_WIDTH // 2, 300, y + TRACK_WIDTH // 2)
-                shapes.via3(x, y)
-                ys.append(y)
+                track_ys = [pixel_block.track_y[net]] + (shield_y if net == SHIELD_NET else [])
+                for track_y in track_ys:
+                    y = row * pixel_height + track_y
+                    shapes.add("met3", x - 300, y - TRACK_WIDTH // 2, 300, y + TRACK_WIDTH // 2)
+                    shapes.via3(x, y)
+                    ys.append(y)
         if net in supply_nets:
             shapes.via3(x, supply_y[net])
             ys.append(supply_y[net])

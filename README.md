@@ -44,7 +44,7 @@ At ff, 1.62 V, 70 C the request low time is 281 ns to 313 ns with no pairing err
 | Block | File | Contents |
 |---|---|---|
 | `comparator` | cells/comparator.spice | PMOS-input five-transistor OTA in weak inversion, `pd` on the diode side, and a current-starved inverter that trips between about 0.45 V (fast) and 0.7 V (slow) |
-| `pixel` | cells/pixel.spice | comparator, a firing latch that alone reads it, NOR with reset gate driver, thick-oxide reset nfet, a request latch with a switched ramp, read by an inverter, that sets the request width, and two open-drain request nfets |
+| `pixel` | cells/pixel.spice | comparator, a firing latch that alone reads it, NOR with reset gate driver, thick-oxide reset nfet, a request latch with a switched and cascoded ramp, read by an inverter, that sets the request width, and two open-drain request nfets |
 | `pixel_array` | cells/pixel_array.spice, layout/pixel_array.py | 16 pixels, pixel (r, c) on `pd{4r+c}`, and three pull-up units on each request line. This is the drawn core |
 | `bias` | cells/bias.spice | beta multiplier with K of 8 and a res_high_po resistor, start-up, and one diode reference for each bias line |
 | `sunspike` | cells/sunspike.spice | top level: `pixel_array` and `bias` |
@@ -54,7 +54,7 @@ The photodiode is a bench model (benches/photodiode.spice): a current source, 25
 
 ## Layout
 
-`make layout` runs layout/pixel_array.py, which reads `pixel`, `comparator` and `pixel_array` from the cell files and draws them with klayout.db on the kit's layers. Each pixel has an NMOS row and a PMOS row with a routing channel between them, and every pixel is drawn the same way round. The OTA input pair is interdigitated with dummies in its own n-well tied to its common source, and the NMOS mirror is drawn the same way. In both, the inner device's two fingers share one drain. The comparator's starved inverter is drawn in the channel right above the mirror, so one straight metal 2 line joins the mirror's drain, the inverter's gate and the pair's drain (1.65 fF of wiring on the OTA output). The pixel is 84.1 um by 34.2 um and the array with its pull-ups is 359.2 um by 144.8 um (52,010 um2), as printed by `make layout`. The picture below was written by `$PYTHON_EXE layout/pixel_array.py --png doc/pixel_array.png`.
+`make layout` runs layout/pixel_array.py, which reads `pixel`, `comparator` and `pixel_array` from the cell files and draws them with klayout.db on the kit's layers. Each pixel has an NMOS row and a PMOS row with a routing channel between them, and every pixel is drawn the same way round. The OTA input pair is interdigitated with dummies in its own n-well tied to its common source, and the NMOS mirror is drawn the same way. In both, the inner device's two fingers share one drain. The comparator's starved inverter is drawn in the channel right above the mirror, so one straight metal 2 line joins the mirror's drain, the inverter's gate and the pair's drain (1.65 fF of wiring on the OTA output). Each row line has a ground line in the outermost free track on both sides, so that a request does not kick the bias lines beside it. The pixel is 85.2 um by 34.9 um and the array with its pull-ups is 363.6 um by 147.6 um (53,665 um2), as printed by `make layout`. The picture below was written by `$PYTHON_EXE layout/pixel_array.py --png doc/pixel_array.png`.
 
 ![pixel array](doc/pixel_array.png)
 

@@ -20,16 +20,16 @@ Pixel 5 is lit at 1 nA, pixel 10 at 100 pA and pixel 15 at 10 pA, each starting 
 
 | Figure | Unit | slow, cold, passives fast | fast, hot, passives slow |
 |---|---|---|---|
-| pixel.rate_khz | kHz | 108 | 107.7 |
-| pixel.delay_us | us | 0.3851 | 0.3496 |
-| pixel.pd_reset_mv | mV | -11.94 | -3.711 |
-| pixel.req_low_1n_ns | ns | 358.5 | 467.6 |
-| pixel.req_low_100p_ns | ns | 359 | 488.2 |
-| pixel.req_low_10p_ns | ns | 359.6 | 491.7 |
-| pixel.req_low_ns, least and greatest | ns | 358.5 and 397.6 | 467.6 and 622.5 |
+| pixel.rate_khz | kHz | 107.8 | 107.6 |
+| pixel.delay_us | us | 0.3861 | 0.3525 |
+| pixel.pd_reset_mv | mV | -13.13 | -4.432 |
+| pixel.req_low_1n_ns | ns | 407.6 | 519.6 |
+| pixel.req_low_100p_ns | ns | 407.7 | 514.3 |
+| pixel.req_low_10p_ns | ns | 408.3 | 512.7 |
+| pixel.req_low_ns, least and greatest | ns | 407.6 and 442 | 512.7 and 574.1 |
 | pixel.pairing_errors | | 0 | 0 |
 
-Both rows are met at both crossings. The request widths were brought closer together by reading the end of the ramp with an inverter (see doc/design_notes.md), but at fast, hot, passives slow the 100 pA pixel's second request, which started 0.2 us after the 10 pA pixel's, was 622.5 ns long, over the 600 ns that the width is sized for. At the fast, hot, low-supply crossing the widths are 281 ns to 313 ns. Both misses stand in signoff/pending. The delay meets 0.5 us at both crossings.
+Both rows are met at both crossings, and every request is within the 300 ns to 600 ns that the width is sized for. At the fast, hot, low-supply crossing the widths are 303.8 ns to 340.2 ns. Before the ramp cascode, the shielded row lines and the `vbp_pu` capacitor (see doc/design_notes.md) they were 281 ns at the fast, hot, low-supply crossing, and at fast, hot, passives slow a 100 pA request that started 0.2 us after the 10 pA pixel's was 622.5 ns. The delay meets 0.5 us at both crossings.
 
 ### Bias (`startup` bench)
 
@@ -37,7 +37,7 @@ These were run with the bias cell and pixel as they now stand, with `signoff sim
 
 | Figure | Unit | slow, cold, passives fast | fast, hot, low supply | fast, hot, passives slow |
 |---|---|---|---|---|
-| startup.iref_error_pct | % | 0.011 | 0.0054 | 0.0076 |
+| startup.iref_error_pct | % | 0.011 | 0.0059 | 0.0084 |
 | startup.tail_na | nA | 174.18 | 203.75 | 164.02 |
 
 ### Commands
