@@ -73,18 +73,24 @@ xhold_dis_s hold_tail vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0
 * end stays high for about 100 ns after the request latch starts to flip. A fast
 * precharge removed end within a nanosecond and left the latch at its balance point
 * (ss, 1.62 V, 0 C, passives low).
-* A cascode between the switch and the sink holds the sink's drain near 0.12 V, so when the
-* switch closes timing shares its charge only with the small node between the two. Straight
-* on the sink's drain, timing fell from 1.98 V to 1.17 V at once and the width followed the
-* drawn capacitance of both nets. Below the sink, the switch let the sink's gate charge
-* kick the shared vbn_w line at every start.
+* timing reaches the switch and the sink through a cascode, which holds the nodes below it
+* near 0.12 V, so timing starts its ramp from the supply and shares no charge with them when
+* the switch closes. With the switch straight on timing, timing fell from 1.98 V to 1.17 V at
+* once with the sink's drain, or to 1.66 V with a cascode below the switch, and the width
+* followed the drawn capacitance of those nodes. Below the sink, the switch let the sink's
+* gate charge kick the shared vbn_w line at every start.
 xramp_en_p ramp_en busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xramp_en_n ramp_en busy_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xramp_pre timing ramp_en ramp_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; precharge at rest
 xramp_pre_s ramp_top vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 nA, keeps end high until the latch flips
-xramp_sw timing ramp_en ramp_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sink on during the request
-xramp_casc ramp_mid vbn_s ramp_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, low threshold so the sink keeps over 0.1 V
-xramp_sink ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=5.16 l=2 ad=1.5 as=1.5 pd=10.9 ps=10.9 ; sized for 300 ns to 600 ns over the corners
+xramp_casc timing vbn_s ramp_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, low threshold so the sink keeps over 0.1 V
+xramp_sw ramp_mid ramp_en ramp_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sink on during the request
+* The sink is written as its four drawn fingers. Narrow devices are binned apart, and one
+* device of W 6.56 um carried 16% to 37% more than the four fingers of the drawn array.
+xramp_sink1 ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; four sized for 300 ns to 600 ns over the corners
+xramp_sink2 ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; as xramp_sink1
+xramp_sink3 ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; as xramp_sink1
+xramp_sink4 ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; as xramp_sink1
 xramp_cap vss timing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate capacitance beside the drawn timing net
 
 * END OF REQUEST

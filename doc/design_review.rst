@@ -69,7 +69,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - row supply at every process corner
    * - A request width of a bias current into a MIM capacitor moves by about 2 to 1 with the passives, to 240 ns at ss, 1.62 V, 0 C with passives low.
      - medium
-     - The ramp runs on a MOS gate and the drawn timing net, through a cascode that keeps the sink's drain out of it, and its end is an inverter whose trip follows the supply. The resistor still moves the width by about 1.35. The benches add the readout input to each line.
+     - The ramp runs on a MOS gate and the drawn timing net, through a cascode that keeps the switch and the sink out of it, and its end is an inverter whose trip follows the supply. The resistor still moves the width by about 1.35. The benches add the readout input to each line.
      - request_low at the three corners, request_low of ``signoff/crossings.toml`` at the two passive crossings
    * - Holding the reset for a whole 600 ns request leaves 2% on the rate row at slow.
      - medium

@@ -54,7 +54,7 @@ The photodiode is a bench model (benches/photodiode.spice): a current source, 25
 
 ## Layout
 
-`make layout` runs layout/pixel_array.py, which reads `pixel`, `comparator` and `pixel_array` from the cell files and draws them with klayout.db on the kit's layers. Each pixel has an NMOS row and a PMOS row with a routing channel between them, and every pixel is drawn the same way round. The OTA input pair is interdigitated with dummies in its own n-well tied to its common source, and the NMOS mirror is drawn the same way. In both, the inner device's two fingers share one drain. The comparator's starved inverter is drawn in the channel right above the mirror, so one straight metal 2 line joins the mirror's drain, the inverter's gate and the pair's drain (1.65 fF of wiring on the OTA output). Each row line has a ground line in the outermost free track on both sides, so that a request does not kick the bias lines beside it. The pixel is 85.2 um by 34.9 um and the array with its pull-ups is 363.6 um by 147.6 um (53,665 um2), as printed by `make layout`. The picture below was written by `$PYTHON_EXE layout/pixel_array.py --png doc/pixel_array.png`.
+`make layout` runs layout/pixel_array.py, which reads `pixel`, `comparator` and `pixel_array` from the cell files and draws them with klayout.db on the kit's layers. Each pixel has an NMOS row and a PMOS row with a routing channel between them, and every pixel is drawn the same way round. The OTA input pair is interdigitated with dummies in its own n-well tied to its common source, and the NMOS mirror is drawn the same way. In both, the inner device's two fingers share one drain. The comparator's starved inverter is drawn in the channel right above the mirror, so one straight metal 2 line joins the mirror's drain, the inverter's gate and the pair's drain (1.65 fF of wiring on the OTA output). Each row line has a ground line in the outermost free track on both sides, so that a request does not kick the bias lines beside it. The pixel is 88.1 um by 34.9 um and the array with its pull-ups is 375.2 um by 147.6 um (55,377 um2), as printed by `make layout`. The picture below was written by `$PYTHON_EXE layout/pixel_array.py --png doc/pixel_array.png`.
 
 ![pixel array](doc/pixel_array.png)
 

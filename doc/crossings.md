@@ -20,16 +20,16 @@ Pixel 5 is lit at 1 nA, pixel 10 at 100 pA and pixel 15 at 10 pA, each starting 
 
 | Figure | Unit | slow, cold, passives fast | fast, hot, passives slow |
 |---|---|---|---|
-| pixel.rate_khz | kHz | 107.8 | 107.6 |
-| pixel.delay_us | us | 0.3861 | 0.3525 |
-| pixel.pd_reset_mv | mV | -13.13 | -4.432 |
-| pixel.req_low_1n_ns | ns | 407.6 | 519.6 |
-| pixel.req_low_100p_ns | ns | 407.7 | 514.3 |
-| pixel.req_low_10p_ns | ns | 408.3 | 512.7 |
-| pixel.req_low_ns, least and greatest | ns | 407.6 and 442 | 512.7 and 574.1 |
+| pixel.rate_khz | kHz | 107.9 | 107.7 |
+| pixel.delay_us | us | 0.385 | 0.3493 |
+| pixel.pd_reset_mv | mV | -13.28 | -4.569 |
+| pixel.req_low_1n_ns | ns | 394.7 | 464.4 |
+| pixel.req_low_100p_ns | ns | 398.5 | 478.5 |
+| pixel.req_low_10p_ns | ns | 399.9 | 478.5 |
+| pixel.req_low_ns, least and greatest | ns | 394.7 and 445.6 | 464.4 and 545.7 |
 | pixel.pairing_errors | | 0 | 0 |
 
-Both rows are met at both crossings, and every request is within the 300 ns to 600 ns that the width is sized for. At the fast, hot, low-supply crossing the widths are 303.8 ns to 340.2 ns. Before the ramp cascode, the shielded row lines and the `vbp_pu` capacitor (see doc/design_notes.md) they were 281 ns at the fast, hot, low-supply crossing, and at fast, hot, passives slow a 100 pA request that started 0.2 us after the 10 pA pixel's was 622.5 ns. The delay meets 0.5 us at both crossings.
+Both rows are met at both crossings, and every request there is within the 300 ns to 600 ns that the width is sized for. At the fast, hot, low-supply crossing the widths are 301.6 ns to 348.8 ns. The top of that range is missed at the slow corner itself, by 3 ns on the row line (see signoff/pending). Before the ramp cascode, the shielded row lines and the `vbp_pu` capacitor (see doc/design_notes.md) they were 281 ns at the fast, hot, low-supply crossing, and at fast, hot, passives slow a 100 pA request that started 0.2 us after the 10 pA pixel's was 622.5 ns. The delay meets 0.5 us at both crossings.
 
 ### Bias (`startup` bench)
 
@@ -37,7 +37,7 @@ These were run with the bias cell and pixel as they now stand, with `signoff sim
 
 | Figure | Unit | slow, cold, passives fast | fast, hot, low supply | fast, hot, passives slow |
 |---|---|---|---|---|
-| startup.iref_error_pct | % | 0.011 | 0.0059 | 0.0084 |
+| startup.iref_error_pct | % | 0.012 | 0.0066 | 0.0093 |
 | startup.tail_na | nA | 174.18 | 203.75 | 164.02 |
 
 ### Commands

@@ -169,11 +169,12 @@ Each note gives what failed, its cause, its fix and the run that showed it. A fi
 
 - Failed: after the two steps above the request width still spanned 281 ns to 622.5 ns on the extracted array, and a request that started close after another pixel's was about 10% longer.
 - Cause, found in the waveforms of the pixel bench with the bias lines saved: each row line ran between the `vbn_w` and `vbn_s` tracks, 6.9 fF and 7.1 fF from them over the array. Every request dipped `vbn_w` by about 25 mV for a microsecond, which slowed every ramp then running. With those capacitors taken out of the extracted netlist the dip was 5 mV. The pull-up gate line `vbp_pu` was kicked the same way, by about 28 mV, through the pull-ups' gate overlap, so a line released soon after another rose more slowly.
-- Fix: a ground line in the outermost free track on each side of every row line (layout), and 2.8 pF of pfet gate from `vbp_pu` to vdd in the bias cell, which held `vbp_pu` within 12 mV (68 mV before, at ff, 1.98 V, 70 C with passives high). The switch stays above the sink, with a low-threshold cascode between them whose gate is on `vbn_s`. The sink's drain then rises only to 0.11 V to 0.14 V, so `timing` shares its charge with the small node between switch and cascode and not with the sink's drain, and the sink's gate charge never swings `vbn_w` (3 mV at most with three pixels firing). The sink is W 5.16 um, L 2 um, sized from the runs below.
-- On the way: a minimum-size cascode of standard threshold left the sink in triode at slow (3.4 us requests, 16 pairing errors). A ramp shorter than about 100 ns ended before `hold` had cleared the firing latch, and at ff, 1.62 V, 70 C the request latch set a second time. The switch below the sink, tried again with the row lines shielded, still dipped `vbn_w` by 10 mV at each start through the sink's own gate.
-- Result on the extracted array: 303.8 ns to 594.5 ns over slow, tt, fast, ff at 1.62 V and 70 C, and the two passive crossings, with 1 nA, 100 pA and 10 pA firings and no pairing error. The margin is about 1% at each end. The resistor alone moves the width by about 1.35 (ss or ff with passives low against high), which leaves little for process, temperature and supply.
-- Cost: the pixel is 85.2 um wide (84.1 um before), the array 53,665 um2, and the supply at ff rose from 4.90 uA to 4.955 uA (margin 0.9%).
-- Run: the pixel bench with inner nodes saved, outside the tree, through `signoff sim` at slow, tt, fast, `--corner fast --at vdd=1.62 --at temp=70`, and with signoff/crossings.toml at both passive crossings, after each change; `signoff sim signoff/pucsunspike.toml supply --corner fast`.
+- Fix: a ground line in the outermost free track on each side of every row line (layout), and 2.8 pF of pfet gate from `vbp_pu` to vdd in the bias cell, which held `vbp_pu` within 12 mV (68 mV before, at ff, 1.98 V, 70 C with passives high). `timing` now reaches the switch and the sink through a low-threshold cascode whose gate is on `vbn_s`. The nodes below it sit at 0.11 V to 0.15 V during the ramp, so `timing` starts from the supply and shares no charge with them, and the sink's gate charge never swings `vbn_w` (3 mV at most with three pixels firing).
+- On the way: the switch below the sink, tried again with the row lines shielded, still dipped `vbn_w` by 10 mV at each start through the sink's own gate. A minimum-size cascode of standard threshold between switch and sink left the sink in triode at slow (3.4 us requests, 16 pairing errors). A ramp shorter than about 100 ns ended before `hold` had cleared the firing latch, and at ff, 1.62 V, 70 C the request latch set a second time. The low-threshold cascode between switch and sink gave 303.8 ns to 594.5 ns, but `timing` still fell by 0.32 V at once into the node between them, and the CI run of that version (commit 404bebc) failed pairing_mc at fast: in 9 of 30 samples the single pixel's requests were under 250 ns (222 ns to 233 ns on the column line in sample 27).
+- The single-pixel bench ran short because the sink was written as one device of W 6.56 um, which carries 16% to 37% more current than the four fingers of W 1.64 um that the array draws (operating point at ss, tt and ff). The sink is now written as its four fingers, and the bench keeps `timing`'s couplings to `ramp_en` and `end`.
+- Result on the extracted array: 301.6 ns (ff, 1.62 V, 70 C, column line) to 603.0 ns (slow, row line) over slow, tt, fast, ff at 1.62 V and 70 C, and the two passive crossings, with 1 nA, 100 pA and 10 pA firings and no pairing error. The spread is 2.0, so no sink size meets both ends of 300 ns to 600 ns; the top misses by 3 ns. The resistor alone moves the width by about 1.35 (ss or ff with passives low against high), and the row line, 42 fF against the column's 26 fF, rises 11% later. In the 90 `pixel_mc` samples the single pixel gave 303 ns to 664 ns with no pairing error.
+- Cost: the pixel is 88.1 um by 34.9 um (84.1 um by 34.2 um before), the array 55,377 um2.
+- Run: the pixel bench with inner nodes saved, outside the tree, through `signoff sim` at slow, tt, fast, `--corner fast --at vdd=1.62 --at temp=70`, and with signoff/crossings.toml at both passive crossings, after each change; `signoff sim signoff/pucsunspike.toml pixel_mc linearity -j 6`; `signoff sim signoff/pucsunspike.toml supply --corner fast`; the operating point of the two sink forms at ss, tt and ff, outside the tree.
 
 ## Supply current on the drawn array
 
@@ -181,7 +182,7 @@ Each note gives what failed, its cause, its fix and the run that showed it. A fi
 - Cause: the 16 comparator tails took 3.3 uA, the bias cell 0.63 uA, and the line pull-ups and the charge of each spike the rest. The end stage also drew 180 nA for the whole ramp.
 - Fix: in steps, each measured with `signoff sim signoff/pucsunspike.toml supply --corner fast`. One core unit into two tail devices in series, and a half unit into a diode of L 8 um for the starved pull-downs, gave 5.66 uA. The comparator drawn on one line, with the wiring that came with it, gave 5.25 uA. The inverter at the end of the ramp, which draws current only while the ramp passes its trip, gave 5.11 uA. The second tail device 10% shorter (tails 6% lower, delay at slow 0.453 us to 0.467 us) and a half unit into two pull-up devices in series gave 4.90 uA at ff and 4.24 uA at tt, extracted.
 - Note: the margin is 2%. The tails still take two thirds of the supply, and the delay at slow leaves them little room.
-- Later: the ramp cascode and the wider pixel of the note above took it to 4.955 uA at ff (`signoff sim signoff/pucsunspike.toml supply --corner fast`), a margin of 0.9%.
+- Later: with the ramp cascode on `timing` and the shielded row lines of the note above, 4.70 uA at ff (`signoff sim signoff/pucsunspike.toml supply --corner fast`), a margin of 6%. The version with the cascode below the switch drew 4.955 uA.
 - Run: the command above after each step.
 
 ## A spurious reset at the start of the scan run
