@@ -18,26 +18,26 @@ pucsunspike is a 4 by 4 array of self-resetting spiking pixels for the digital s
 
 ## Results
 
-The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`) run the schematic pixel with the extracted wiring capacitance of its nets as bench capacitors. Every figure below is from the `signoff run` inside `.ci/run` on a fresh clone of this tree, which passed in 24 min 42 s wall (7,610 s CPU) on 8 cores.
+The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`) run the schematic pixel with the extracted wiring capacitance of its nets as bench capacitors. Every figure below is from the `signoff run` inside `.ci/run` on a fresh clone of this tree, which passed in 37 min 42 s wall (11,713 s CPU) on 8 cores.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| spike rate at 1 nA, VTH 0.25 V (kHz, extracted) | at least 90 | 107.8 | 107.2 | 108.2 |
-| threshold crossing to request edge (us, extracted) | at most 0.5 | 0.381 | 0.467 | 0.287 |
-| request low time at 1 nA, 100 pA and 10 pA (ns, extracted) | 250 to 1000 | 412 to 459 | 479 to 535 | 343 to 394 |
+| spike rate at 1 nA, VTH 0.25 V (kHz, extracted) | at least 90 | 107.8 | 107.2 | 108.0 |
+| threshold crossing to request edge (us, extracted) | at most 0.5 | 0.380 | 0.467 | 0.287 |
+| request low time at 1 nA, 100 pA and 10 pA (ns, extracted) | 250 to 1000 | 442 to 511 | 530 to 603 | 346 to 408 |
 | resets without one request, or requests without a reset (extracted) | 0 | 0 | 0 | 0 |
-| `pd` after reset (mV, extracted) | budget -60 | -7.0 | -9.4 | -5.8 |
-| rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | 0.984 | 0.987 | 0.868 |
-| rate per unit current at 1 nA over 100 pA | 0.8 to 1.2 | 0.953 | 0.947 | 0.971 |
-| relative sigma of the 1 nA rate, 30 samples | at most 0.03 | 0.0170 | 0.0171 | 0.0170 |
-| relative sigma of the 10 pA rate, 30 samples (stretch) | at most 0.12 | 0.0185 | 0.0183 | 0.0313 |
+| `pd` after reset (mV, extracted) | budget -60 | -8.2 | -10.3 | -7.1 |
+| rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | 0.984 | 0.988 | 0.867 |
+| rate per unit current at 1 nA over 100 pA | 0.8 to 1.2 | 0.953 | 0.946 | 0.971 |
+| relative sigma of the 1 nA rate, 30 samples | at most 0.03 | 0.0163 | 0.0160 | 0.0167 |
+| relative sigma of the 10 pA rate, 30 samples (stretch) | at most 0.12 | 0.0189 | 0.0188 | 0.0344 |
 | pairing errors in every mismatch sample | 0 | 0 | 0 | 0 |
-| array supply at 1.8 V, 27 C, by process (uA, extracted) | at most 5 | 4.24 | 3.79 | 4.90 |
+| array supply at 1.8 V, 27 C, by process (uA, extracted) | at most 5 | 4.04 | 3.61 | 4.70 |
 | spot run errors, 500 cycles (extracted) | 0 | 0 | 0 | 0 |
 | scan run errors, every pixel in turn (extracted) | 0 | 0 | 0 | 0 |
-| bias current error after a 1 ms ramp (%) | at most 5 | 0.006 | 0.015 | 0.006 |
+| bias current error after a 1 ms ramp (%) | at most 5 | 0.007 | 0.016 | 0.007 |
 
-At ff, 1.62 V, 70 C the request low time is 281 ns to 313 ns with no pairing error. The spot run at tt reported addresses 5 and 6 four times each and 9 and 10 five times each, with no other address and no collision. Every row of the built parts is met. The request width misses the 300 ns to 600 ns that it is sized for at the fast, hot, low-supply crossing and where two pixels fire close together at the fast, hot, passives-slow crossing, and stands in signoff/pending. The supply row at ff has a margin of 2%. The two passive crossings (signoff/crossings.toml) and the drawn array on its own (signoff/pixel_array.toml, DRC and LVS clean, 106.9 kHz to 107.6 kHz over the three corners) are recorded in doc/crossings.md and below.
+At ff, 1.62 V, 70 C the request low time is 301.6 ns to 348.8 ns with no pairing error. The spot run reported addresses 5 and 6 four times each and 9 and 10 five times each, with no other address, at every corner; it counted 1 collision at tt, 2 at slow and none at fast. Every row of the built parts is met. The request width is sized for 300 ns to 600 ns, and at the slow corner the 10 pA pixel's row line stays low for 603.0 ns, so that aim stands in signoff/pending after three recorded attempts. The two passive crossings (signoff/crossings.toml, 394.7 ns to 545.7 ns) and the drawn array on its own (signoff/pixel_array.toml, DRC and LVS clean, 106.9 kHz to 107.5 kHz over the three corners) are recorded in doc/crossings.md and below.
 
 ## Blocks
 
