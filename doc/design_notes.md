@@ -169,9 +169,9 @@ Each note gives what failed, its cause, its fix and the run that showed it. A fi
 
 - Failed: after the two steps above the request width still spanned 281 ns to 622.5 ns on the extracted array, and a request that started close after another pixel's was about 10% longer.
 - Cause, found in the waveforms of the pixel bench with the bias lines saved: each row line ran between the `vbn_w` and `vbn_s` tracks, 6.9 fF and 7.1 fF from them over the array. Every request dipped `vbn_w` by about 25 mV for a microsecond, which slowed every ramp then running. With those capacitors taken out of the extracted netlist the dip was 5 mV. The pull-up gate line `vbp_pu` was kicked the same way, by about 28 mV, through the pull-ups' gate overlap, so a line released soon after another rose more slowly.
-- Fix: a ground line in the outermost free track on each side of every row line (layout), and 2.8 pF of pfet gate from `vbp_pu` to vdd in the bias cell, which held `vbp_pu` within 12 mV (68 mV before, at ff, 1.98 V, 70 C with passives high). `timing` now reaches the switch and the sink through a low-threshold cascode whose gate is on `vbn_s`. The nodes below it sit at 0.11 V to 0.15 V during the ramp, so `timing` starts from the supply and shares no charge with them, and the sink's gate charge never swings `vbn_w` (3 mV at most with three pixels firing).
+- Fix: a ground line in the outermost free track on each side of every row line (layout), and 2.8 pF of pfet gate from `vbp_pu` to vdd in the bias cell, which held `vbp_pu` within 12 mV (68 mV before, at ff, 1.98 V, 70 C with passives high). `timing` now reaches the switch and the sink through a low-threshold cascode whose gate is on `vbn_s`. The nodes below it sit at 0.10 V to 0.14 V during the ramp, so `timing` starts from the supply and shares no charge with them, and the sink's gate charge never swings `vbn_w` (4.5 mV at most with three pixels firing).
 - On the way: the switch below the sink, tried again with the row lines shielded, still dipped `vbn_w` by 10 mV at each start through the sink's own gate. A minimum-size cascode of standard threshold between switch and sink left the sink in triode at slow (3.4 us requests, 16 pairing errors). A ramp shorter than about 100 ns ended before `hold` had cleared the firing latch, and at ff, 1.62 V, 70 C the request latch set a second time. The low-threshold cascode between switch and sink gave 303.8 ns to 594.5 ns, but `timing` still fell by 0.32 V at once into the node between them, and the CI run of that version (commit 404bebc) failed pairing_mc at fast: in 9 of 30 samples the single pixel's requests were under 250 ns (222 ns to 233 ns on the column line in sample 27).
-- The single-pixel bench ran short because the sink was written as one device of W 6.56 um, which carries 16% to 37% more current than the four fingers of W 1.64 um that the array draws (operating point at ss, tt and ff). The sink is now written as its four fingers, and the bench keeps `timing`'s couplings to `ramp_en` and `end`.
+- The single-pixel bench ran shorter than the array in both versions. One cause, measured on the final sink: one device of W 6.56 um carries 16% to 37% more current than the four fingers of W 1.64 um that the array draws (operating point at ss, tt and ff), because narrow devices are binned apart. The other: the bench took `timing`'s couplings to ground, while in the array `ramp_en` lifts `timing` as the ramp starts. The sink is now written as its four fingers, and the bench keeps `timing`'s couplings to `ramp_en` and `end`.
 - Result on the extracted array: 301.6 ns (ff, 1.62 V, 70 C, column line) to 603.0 ns (slow, row line) over slow, tt, fast, ff at 1.62 V and 70 C, and the two passive crossings, with 1 nA, 100 pA and 10 pA firings and no pairing error. The spread is 2.0, so no sink size meets both ends of 300 ns to 600 ns; the top misses by 3 ns. The resistor alone moves the width by about 1.35 (ss or ff with passives low against high), and the row line, 42 fF against the column's 26 fF, rises 11% later. In the 90 `pixel_mc` samples the single pixel gave 303 ns to 664 ns with no pairing error.
 - Cost: the pixel is 88.1 um by 34.9 um (84.1 um by 34.2 um before), the array 55,377 um2.
 - Run: the pixel bench with inner nodes saved, outside the tree, through `signoff sim` at slow, tt, fast, `--corner fast --at vdd=1.62 --at temp=70`, and with signoff/crossings.toml at both passive crossings, after each change; `signoff sim signoff/pucsunspike.toml pixel_mc linearity -j 6`; `signoff sim signoff/pucsunspike.toml supply --corner fast`; the operating point of the two sink forms at ss, tt and ff, outside the tree.
