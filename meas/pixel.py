@@ -71,6 +71,25 @@ def request_rate(columns, line, use):
     return interval_rate(falls, use)
 
 
+def active_lines(t, lines, level, start):
+    """How many lines fall below level at or after start."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("time must be an advancing array of two samples or more")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start} lies outside the run")
+    if not lines:
+        raise MeasureError("no lines")
+    after = t >= start
+    count = 0
+    for line in lines:
+        line = np.asarray(line, dtype=float)
+        if line.shape != t.shape or not np.all(np.isfinite(line)):
+            raise MeasureError("each line must be a finite array as long as time")
+        count += bool(np.any(line[after] < level))
+    return count
+
+
 def reset_times(t, pd, vth):
     """Falls of pd below vth / 4 that follow a rise above 3 vth / 4, or the start above it.
 

@@ -403,3 +403,35 @@ def test_run_pairing_needs_its_columns():
     del run["col"]
     with pytest.raises(KeyError):
         pixel.run_pairing_errors(run, "gate", ("row", "col"))
+
+
+# LINES ACTIVE AFTER POWER-UP
+
+def test_active_lines_counts_lows_after_start():
+    t = np.linspace(0.0, 10e-6, 101)
+    high = np.full_like(t, 1.8)
+    early = np.where(t < 2e-6, 0.0, 1.8)
+    pulse = np.where((t > 6e-6) & (t < 6.5e-6), 0.0, 1.8)
+    held = np.where(t > 8e-6, 0.0, 1.8)
+    assert pixel.active_lines(t, [high, early, pulse, held], 0.9, 3e-6) == 2
+    assert pixel.active_lines(t, [held, pulse, early, high], 0.9, 3e-6) == 2
+    assert pixel.active_lines(t, [early], 0.9, 1e-6) == 1
+    assert pixel.active_lines(t, [high, high], 0.9, 0.0) == 0
+
+
+def test_active_lines_is_not_fooled_by_a_high_pulse():
+    t = np.linspace(0.0, 10e-6, 101)
+    low_pulse_inverted = np.where((t > 6e-6) & (t < 6.5e-6), 1.8, 0.9 + 1e-3)
+    assert pixel.active_lines(t, [low_pulse_inverted], 0.9, 3e-6) == 0
+
+
+@pytest.mark.parametrize("t, lines, start", [
+    (np.linspace(0, 1e-6, 11), [np.ones(10)], 0.5e-6),
+    (np.linspace(0, 1e-6, 11), [np.full(11, np.nan)], 0.5e-6),
+    (np.linspace(0, 1e-6, 11), [np.ones(11)], 2e-6),
+    (np.linspace(0, 1e-6, 11), [], 0.5e-6),
+    (np.linspace(1e-6, 0, 11), [np.ones(11)], 0.5e-6),
+])
+def test_active_lines_refuse_garbled_input(t, lines, start):
+    with pytest.raises(MeasureError):
+        pixel.active_lines(t, lines, 0.9, start)
