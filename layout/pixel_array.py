@@ -79,11 +79,11 @@ BUS_PITCH = 1000
 BUS_WIDTH = 500
 
 # PLACEMENT
-# Matched devices: subcircuit, first and second device. Each is drawn as two fingers,
+# Matched devices: subcircuit, and the two fingers of the first and of the second device,
 # interdigitated ABBA between two dummies shorted to the common source.
 MATCHED = [
-    ("comparator", "xinp", "xinn"),
-    ("comparator", "xdiode", "xmirror"),
+    ("comparator", ("xinp1", "xinp2"), ("xinn1", "xinn2")),
+    ("comparator", ("xdiode1", "xdiode2"), ("xmirror1", "xmirror2")),
 ]
 ROW_PORT = "row_n"
 # Nets kept a free track away from their neighbours: the pixel's own pins and the row
@@ -401,11 +401,11 @@ def matched_fingers(first, second):
     The right half is mirrored, so the two drains of the inner device face each other
     at the centre and each device has one finger of either orientation.
     """
-    a = fingers_of(first, 2)
-    b = fingers_of(second, 2)
-    common = first.source
-    dummy = Finger(first, a[0].width, common, common, common)
-    dummy_end = Finger(first, a[0].width, common, common, common)
+    a = [finger for device in first for finger in fingers_of(device, 1)]
+    b = [finger for device in second for finger in fingers_of(device, 1)]
+    common = first[0].source
+    dummy = Finger(first[0], a[0].width, common, common, common)
+    dummy_end = Finger(first[0], a[0].width, common, common, common)
     b[1].mirrored = a[1].mirrored = dummy_end.mirrored = True
     return [dummy, a[0], b[0], b[1], a[1], dummy_end]
 
@@ -1237,15 +1237,16 @@ def pixel_rows(devices, ignored=()):
     used = set()
     order = []
     for parent, first, second in MATCHED:
-        if (parent, first) not in by_local or (parent, second) not in by_local:
+        if any((parent, local) not in by_local for local in first + second):
             continue
-        one, two = by_local[(parent, first)], by_local[(parent, second)]
-        if one.kind != two.kind or one.model != two.model:
-            raise ValueError(f"{one.name} and {two.name} are not alike")
+        one = [by_local[(parent, local)] for local in first]
+        two = [by_local[(parent, local)] for local in second]
+        if len({(d.kind, d.model, d.width, d.length) for d in one + two}) != 1:
+            raise ValueError(f"{one[0].name} and {two[0].name} are not alike")
         matched.append((one, two))
-        used |= {one.name, two.name}
-        if one.gate != two.gate:
-            order.append((one.gate, two.gate))
+        used |= {d.name for d in one + two}
+        if one[0].gate != two[0].gate:
+            order.append((one[0].gate, two[0].gate))
 
     lower, upper = [], []
     for device in devices:
@@ -1253,8 +1254,8 @@ def pixel_rows(devices, ignored=()):
             upper.append(Group(device.name, "n", device.bulk, fingers_of(device), thick=True))
             used.add(device.name)
     for one, two in matched:
-        group = Group(one.name, one.kind, one.bulk, matched_fingers(one, two), fixed=True)
-        (upper if one.kind == "p" else lower).append(group)
+        group = Group(one[0].name, one[0].kind, one[0].bulk, matched_fingers(one, two), fixed=True)
+        (upper if one[0].kind == "p" else lower).append(group)
 
     # The two devices on a quiet gate go into the channel over the n matched group
     quiet = quiet_nets(devices)
