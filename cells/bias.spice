@@ -1,18 +1,31 @@
 .subckt bias vbp vbn_s vbp_s vbn_w vbp_pu vdd vss
 
 * CORE
-xcore_p1 vnc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long for mirror accuracy
-xcore_p2 vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xcore_p1
-xcore_n1 vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit of K, weak inversion at 86 nA
+* Every unit is two W 2 um fingers, so that a half unit is one finger of the same bin. One
+* W 4 um device against a W 2 um half unit carried 0.70 of a unit instead of 0.5 (tt).
+xcore_p1a vnc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for mirror accuracy
+xcore_p1b vnc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_p2a vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to xcore_p1a
+xcore_p2b vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n1a vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit of K, weak inversion
+xcore_n1b vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * K of 8, as eight separate units
-xcore_n2a vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcore_n2b vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcore_n2c vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcore_n2d vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcore_n2e vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcore_n2f vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcore_n2g vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcore_n2h vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcore_n2a1 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2a2 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2b1 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2b2 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2c1 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2c2 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2d1 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2d2 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2e1 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2e2 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2f1 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2f2 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2g1 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2g2 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2h1 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2h2 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * n UT ln(K) across about 0.8 Mohm
 xres1 vr r1 vss sky130_fd_pr__res_high_po_0p35 l=200
 xres2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -32,22 +45,28 @@ xstart_hold start vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds start low thr
 * units, or from longer diodes or diodes in series where a line needs less reference current.
 * The tails carry two core units, because 90 nA tails missed the 0.5 us delay at the slow
 * corner. One unit into two tail devices in series sets them, which saves a unit of supply.
-xref_vbp_n vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core unit, 86 nA
+xref_vbp_n1 vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; core unit
+xref_vbp_n2 vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xref_vbp_p1 vbp vbp vbp_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the OTA tail
 xref_vbp_p2 vbp_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10% shorter, trims the tails for the supply row
 
-* The starved pull-downs need no precise ratio, so a half unit into a diode four times
-* as long sets them near 170 nA and saves 130 nA of reference current.
-xref_vbn_s_p vbn_s vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, 43 nA
-xref_vbn_s_n vbn_s vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pull-downs of L 2 carry about 4 times
+* The starved pull-downs need no precise ratio. A half unit into three W 2 um, L 2 um devices
+* in series, each as a pull-down, sets them near three times the line current.
+xref_vbn_s_p vbn_s vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit
+xref_vbn_s_n1 vbn_s vbn_s vbn_s_mid1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
+xref_vbn_s_n2 vbn_s_mid1 vbn_s vbn_s_mid2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
+xref_vbn_s_n3 vbn_s_mid2 vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
 
 xref_vbp_s_n vbp_s vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, 43 nA
 xref_vbp_s_p1 vbp_s vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units, 11 nA/um
 xref_vbp_s_p2 vbp_s vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units, 11 nA/um
 
-xref_vbn_w_p vbn_w vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, 43 nA
-xref_vbn_w_n1 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two ramp units, 9 nA/um
-xref_vbn_w_n2 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two ramp units, 9 nA/um
+* The ramp sink is four fingers of W 1.64 um, and its diodes are four such fingers.
+xref_vbn_w_p vbn_w vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit
+xref_vbn_w_n1 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; as a ramp sink finger
+xref_vbn_w_n2 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9
+xref_vbn_w_n3 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9
+xref_vbn_w_n4 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9
 
 xref_vbp_pu_n vbp_pu vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, about 40 nA
 xref_vbp_pu_p1 vbp_pu vbp_pu vbp_pu_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; two pull-up units in series
