@@ -50,23 +50,29 @@ xref_vbp_n2 vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xref_vbp_p1 vbp vbp vbp_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the OTA tail
 xref_vbp_p2 vbp_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10% shorter, trims the tails for the supply row
 
-* The starved pull-downs need no precise ratio. A half unit into three W 2 um, L 2 um devices
-* in series, each as a pull-down, sets them near three times the line current.
+* The starved pull-downs need no precise ratio. A half unit into four devices in series, each
+* as a pull-down, sets them near four times the line current.
 xref_vbn_s_p vbn_s vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit
 xref_vbn_s_n1 vbn_s vbn_s vbn_s_mid1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
 xref_vbn_s_n2 vbn_s_mid1 vbn_s vbn_s_mid2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
-xref_vbn_s_n3 vbn_s_mid2 vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
+xref_vbn_s_n3 vbn_s_mid2 vbn_s vbn_s_mid3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
+xref_vbn_s_n4 vbn_s_mid3 vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
 
 xref_vbp_s_n vbp_s vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, 43 nA
 xref_vbp_s_p1 vbp_s vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units, 11 nA/um
 xref_vbp_s_p2 vbp_s vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units, 11 nA/um
 
-* The ramp sink is four fingers of W 1.64 um, and its diodes are four such fingers.
-xref_vbn_w_p vbn_w vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit
+* The ramp sink is four fingers of W 1.64 um, and its diodes are seven such fingers fed by
+* a whole unit, which keeps the sink within 2% of its current with W 4 um diodes.
+xref_vbn_w_p1 vbn_w vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit
+xref_vbn_w_p2 vbn_w vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit
 xref_vbn_w_n1 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; as a ramp sink finger
 xref_vbn_w_n2 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9
 xref_vbn_w_n3 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9
 xref_vbn_w_n4 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9
+xref_vbn_w_n5 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9
+xref_vbn_w_n6 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9
+xref_vbn_w_n7 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9
 
 xref_vbp_pu_n vbp_pu vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, about 40 nA
 xref_vbp_pu_p1 vbp_pu vbp_pu vbp_pu_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; two pull-up units in series
