@@ -2,12 +2,12 @@
 
 * CORE
 * Every unit is two W 2 um fingers, so that a half unit is one finger of the same bin. One
-* W 4 um device against a W 2 um half unit carried 0.70 of a unit instead of 0.5 (tt).
+* W 4 um pfet unit against a W 2 um half unit gave the half unit 0.75 of its current (tt).
 xcore_p1a vnc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for mirror accuracy
 xcore_p1b vnc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcore_p2a vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to xcore_p1a
 xcore_p2b vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcore_n1a vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit of K, weak inversion
+xcore_n1a vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit of K, weak inversion at 86 nA
 xcore_n1b vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * K of 8, as eight separate units
 xcore_n2a1 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -63,7 +63,7 @@ xref_vbp_s_p1 vbp_s vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.5
 xref_vbp_s_p2 vbp_s vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units, 11 nA/um
 
 * The ramp sink is four fingers of W 1.64 um, and its diodes are seven such fingers fed by
-* a whole unit, which keeps the sink within 2% of its current with W 4 um diodes.
+* a whole unit. The sink keeps within 2% of the current it had from two W 4 um diodes.
 xref_vbn_w_p1 vbn_w vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit
 xref_vbn_w_p2 vbn_w vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit
 xref_vbn_w_n1 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; as a ramp sink finger
