@@ -191,3 +191,63 @@ Each note gives what failed, its cause, its fix and the run that showed it. A fi
 - Cause: the scan starts with the external reset low, and the operating point left pixel 12's latches half set.
 - Fix: the scan deck starts every latch cleared, as the pixel bench does. The scan then gave 0 at tt.
 - Run: `signoff sim signoff/pucsunspike.toml array_scan --corner tt`.
+
+## The single-pixel bench against the drawn pixel
+
+- Failed: the comparator's input pair and mirror were written as one W 2 um device each, while the array draws each as two W 1 um fingers, which the kit models in another width bin. The single-pixel bench also loaded only 11 of the pixel's 32 nets with their drawn wiring, so `spike_n`, `busy_n`, `fired`, `reset_n` and `ramp_en` carried none. `sigma_1n`, `gain_10p`, `gain_1n` and `pairing_mc` run on this bench.
+- Fix: `xinp`, `xinn`, `xdiode` and `xmirror` are written as their two fingers each, with the junctions of the drawn fingers. The outer device's sources share diffusion with the dummies, and the inner device's two drains share one diffusion, so each of those sides is 0.14 um2 and 1.28 um. The layout script takes the finger instances in its table of matched devices and draws the same ABBA groups, and the GDS is identical to the one before.
+- Fix: the bench's wire loads are written by `python3 benches/single_pixel_loads.py` from the netlist of `signoff extract signoff/pixel_array.toml pixel_array`. Each of the 32 nets of pixel 5 carries its total wiring capacitance in the drawn array. The ten couplings of over 1 fF between two nets of the pixel are kept as couplings (`spike` to `spike_n` 2.4 fF, `busy` to `busy_n` 2.1 fF, `fire_clear` to `fire_top` 2.0 fF, and seven more), and the rest goes to ground. The pull-up loads and line capacitances stay as they were.
+- Checked: every other device of pixel 5 in the extracted array has the model, W, L and nets of the schematic, one finger each. The junctions of the minimum devices do not match. They are written as 0.12 um2 and 1.42 um, and drawn as 0.24 um2 and 1.98 um (nfet) or 0.32 um2 and 2.38 um (pfet). At about 0.2 fF to 0.3 fF for each such terminal, this is a few percent of the wiring on the latch nets, and it is still open.
+- Run: `signoff run signoff/pixel_array.toml` (DRC, LVS and the planted fault), and the rows in the table of "Figures after the two notes above".
+
+## Half units across bins in the bias cell
+
+- Failed: the half units on `vbn_s` and `vbn_w` were W 2 um pfets mirroring W 4 um core units, and they carried 0.75 of a unit (65.3 nA against 86.5 nA at tt). `vbn_w` also ended in two W 4 um diodes under a sink of four W 1.64 um fingers, and the nfet half units on `vbp_s` and `vbp_pu` were W 2 um against W 4 um.
+- Fix: every core unit and the `vbp` unit are two W 2 um fingers, so that a half unit is one finger of the same bin. `vbn_w` is fed by a whole unit into seven W 1.64 um, L 2 um diodes, each as a sink finger. The starved pull-downs take a half unit into four W 2 um, L 2 um devices in series, each as a pull-down, in place of one diode of L 8 um.
+- Failed on the way: the first version fed `vbn_w` from one half unit into four sink fingers, and the pull-downs from three devices in series. It was sized with an operating-point deck on the kit's binned ngspice library, which kept the sink within 3%. The continuous models that `signoff sim` runs gave 13.5% less sink current and 20% less pull-down current at tt, and on the extracted array the shortest and longest requests at tt went from 442 ns and 511 ns to 485 ns and 553 ns, and the delay at slow from 0.467 us to 0.477 us. Pixel 5's waveforms showed `vbn_w` 5.9 mV lower and the ramp 363.6 ns long against 311.5 ns. The fix above was sized with the same model files that `signoff sim` writes into its decks.
+
+We measured the lines in an operating point of the bias cell with one mirror device on each line and the ramp sink behind its cascode and switch, with the model files of `signoff sim`, outside the tree.
+
+| Line, tt | Before | After |
+|---|---|---|
+| core | 86.5 nA | 86.8 nA |
+| `vbp` | 91.0 nA | 91.2 nA |
+| `vbn_s` | 65.3 nA | 43.4 nA |
+| `vbp_s` | 43.7 nA | 46.5 nA |
+| `vbn_w` | 65.4 nA | 86.8 nA |
+| `vbp_pu` | 43.6 nA | 46.3 nA |
+| bias cell supply | 747 nA | 760 nA |
+
+| Mirrored device | tt | slow | fast |
+|---|---|---|---|
+| ramp sink, four fingers | 46.2 nA to 45.6 nA | 36.7 nA to 36.8 nA | 60.5 nA to 59.8 nA |
+| pull-down, W 2 um, L 2 um | 164 nA to 174 nA | 128 nA to 143 nA | 225 nA to 223 nA |
+| OTA tail | 164.5 nA to 164.9 nA | 127.4 nA to 127.8 nA | 223.1 nA to 223.5 nA |
+| starved pull-up on `vbp_s` | 21.9 nA to 23.2 nA | 16.5 nA to 18.1 nA | 30.2 nA to 31.2 nA |
+| line pull-up on `vbp_pu` | 79.1 nA to 84.3 nA | 59.1 nA to 65.3 nA | 110.8 nA to 114.6 nA |
+
+The nfet half units now carry 0.535 of a unit, because their drains sit higher than the unit's. That lifts the line pull-ups and the starved pull-up by 6% at tt and by 3% to 10% over the corners. We left them so, because the pull-up reference is trimmed for the supply row.
+
+## Figures after the two notes above
+
+The single-pixel rows are from the schematic pixel with the generated wire loads, and the pixel rows from the extracted array with the bias cell's schematic. The figures before are those of the CI run of commit a477b9e, and the same command on commit 0fac329 gave the same pixel figures at tt and slow.
+
+| Row | Corner | Before | After | Command |
+|---|---|---|---|---|
+| sigma_1n | tt | 0.0163 | 0.0143 | `signoff sim signoff/pucsunspike.toml pixel_mc --corner tt --samples 30 -j 2` |
+| pairing_mc | tt | 0 | 0 | the same |
+| gain_10p | tt | 0.984 | 0.984 | `signoff sim signoff/pucsunspike.toml linearity --corner tt` |
+| gain_1n | tt | 0.953 | 0.952 | the same |
+| rate_1n | tt | 107.8 kHz | 107.7 kHz | `signoff sim signoff/pucsunspike.toml pixel --corner tt -j 2` |
+| delay_1n | tt | 0.380 us | 0.378 us | the same |
+| request_low | tt | 442 ns to 511 ns | 442 ns to 502 ns | the same |
+| rate_1n | slow | 107.2 kHz | 107.1 kHz | `signoff sim signoff/pucsunspike.toml pixel --corner slow,fast -j 1` |
+| delay_1n | slow | 0.467 us | 0.462 us | the same |
+| request_low | slow | 530 ns to 603 ns | 510 ns to 574 ns | the same |
+| rate_1n, delay_1n | fast | 108.0 kHz, 0.287 us | 108.0 kHz, 0.287 us | the same |
+| request_low | fast | 346 ns to 408 ns | 353 ns to 404 ns | the same |
+| request_low | ff, 1.62 V, 70 C | 301.6 ns at the lowest | 302 ns to 347 ns | the same |
+
+- The ramp sink keeps its current within 2%. At slow the pull-downs, whose line also biases the ramp cascode, and the line pull-ups are 10% to 12% stronger, and the requests there are 20 ns to 30 ns shorter. The top of the range over these corners is now 574 ns, inside the 300 ns to 600 ns aim. We did not rerun the passive crossings.
+- The mean rate of the 30 samples was 109.2 kHz, with a sigma of 1.56 kHz. The same 30 samples with the drawn comparator fingers and the new wire loads but the former bias cell gave 0.0173 (108.8 kHz, 1.88 kHz), and with the first bias version above 0.0193. So the fingers and loads add about a tenth to the sigma, and the stronger pull-downs on `vbn_s` take more than that away. Thirty samples give the sigma to about 13%, but the seeds are the same in all three runs.
+- `signoff run signoff/pixel_array.toml` passed (DRC, LVS, the planted fault, and 106.9 kHz for the drawn array's rate).
