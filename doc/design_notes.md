@@ -249,5 +249,5 @@ The single-pixel rows are from the schematic pixel with the generated wire loads
 | request_low | ff, 1.62 V, 70 C | 301.6 ns at the lowest | 302 ns to 347 ns | the same |
 
 - The ramp sink keeps its current within 2%. At slow the pull-downs, whose line also biases the ramp cascode, and the line pull-ups are 10% to 12% stronger, and the requests there are 20 ns to 30 ns shorter. The top of the range over these corners is now 574 ns, inside the 300 ns to 600 ns aim. We did not rerun the passive crossings.
-- The mean rate of the 30 samples was 109.2 kHz, with a sigma of 1.56 kHz. The same 30 samples with the drawn comparator fingers and the new wire loads but the former bias cell gave 0.0173 (108.8 kHz, 1.88 kHz), and with the first bias version above 0.0193. So the fingers and loads add about a tenth to the sigma, and the stronger pull-downs on `vbn_s` take more than that away. Thirty samples give the sigma to about 13%, but the seeds are the same in all three runs.
+- The mean rate of the 30 samples was 109.2 kHz, with a sigma of 1.56 kHz. The same 30 samples with the drawn comparator fingers and the new wire loads but the former bias cell gave 0.0173 (108.8 kHz, 1.88 kHz), and with the first bias version above 0.0193. So the fingers and loads add about a tenth to the sigma, and the bias cell takes more than that away. The sigma follows the pull-down current on `vbn_s` (20% less, the same and 6% more at tt for 0.0193, 0.0173 and 0.0143), which sets the fall of the comparator's starved inverter, but we did not separate it from the other lines. Thirty samples give the sigma to about 13%, but the seeds are the same in all three runs.
 - `signoff run signoff/pixel_array.toml` passed (DRC, LVS, the planted fault, and 106.9 kHz for the drawn array's rate).
