@@ -247,6 +247,7 @@ The single-pixel rows are from the schematic pixel with the generated wire loads
 | rate_1n, delay_1n | fast | 108.0 kHz, 0.287 us | 108.0 kHz, 0.287 us | the same |
 | request_low | fast | 346 ns to 408 ns | 353 ns to 404 ns | the same |
 | request_low | ff, 1.62 V, 70 C | 301.6 ns at the lowest | 302 ns to 347 ns | the same |
+| supply | ff, 1.8 V, 27 C | 4.70 uA | 4.71 uA | `signoff sim signoff/pucsunspike.toml supply --corner fast -j 1` |
 
 - The ramp sink keeps its current within 2%. At slow the pull-downs, whose line also biases the ramp cascode, and the line pull-ups are 10% to 12% stronger, and the requests there are 20 ns to 30 ns shorter. The top of the range over these corners is now 574 ns, inside the 300 ns to 600 ns aim. We did not rerun the passive crossings.
 - The mean rate of the 30 samples was 109.2 kHz, with a sigma of 1.56 kHz. The same 30 samples with the drawn comparator fingers and the new wire loads but the former bias cell gave 0.0173 (108.8 kHz, 1.88 kHz), and with the first bias version above 0.0193. So the fingers and loads add about a tenth to the sigma, and the bias cell takes more than that away. The sigma follows the pull-down current on `vbn_s` (20% less, the same and 6% more at tt for 0.0193, 0.0173 and 0.0143), which sets the fall of the comparator's starved inverter, but we did not separate it from the other lines. Thirty samples give the sigma to about 13%, but the seeds are the same in all three runs.
