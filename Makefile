@@ -17,11 +17,23 @@ sim: all layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even when one fails, and the pending list is printed last.
+# The configurations run side by side, each into its own log, and the logs are
+# printed whole afterwards in a fixed order so the output does not interleave.
 check: all layout test
-	@status=0; \
+	@mkdir -p build/check; rm -f build/check/*.status; \
 	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; \
+		  echo $$? > build/check/$$name.status ) & \
+	done; \
+	echo "running $(notdir $(CONFIGS)) side by side, logs in build/check"; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "--- $$config"; \
+		cat build/check/$$name.log; \
+		[ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
