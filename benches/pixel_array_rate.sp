@@ -56,7 +56,7 @@ xpd15 pd15 0 photodiode iph=10p
 .control
 set num_threads=1
 save v(vdd) v(pd5) v(row_n1) v(col_n1)
-tran 2n 40u
+tran 2n 40u 0 10n
 
 * The first period starts from the external reset, so the rate is taken over the two
 * periods from the first to the third request on the row line.

@@ -30,7 +30,7 @@ vprobe_forced probe_forced 0 0.9
 .control
 set num_threads=1
 save vprobe_ramp#branch vprobe_forced#branch
-tran 1u 1.5m
+tran 1u 1.5m 0 5u
 meas tran ramp_tail avg vprobe_ramp#branch from=1.4m to=1.5m
 meas tran forced_tail avg vprobe_forced#branch from=1.4m to=1.5m
 let error = 100 * abs(ramp_tail - forced_tail) / abs(forced_tail)
