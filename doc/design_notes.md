@@ -215,5 +215,5 @@ Commands: `signoff sim signoff/pixel_array.toml pixel_array_rate --corner tt`, `
 - Tried, each over the same 3 us: edges of 10 ns (2191 points), 25 ns (1907), 25 ns from 100 ohm (1775), 25 ns into 1 fF (1649), a 1 pF clock load (4321), and edges shaped by tanh with no breakpoints (3024 to 4297, a third of them rejected).
 - Failed: with 25 ns edges from 100 ohm the whole `array` run took 580.7 s with 31,341 points, but ngspice reported "time reversal in Icarus Shim VPI" seven times, which voids the run. The four that we read fell on clock edges where the readout changed `valid`.
 - Cause: a step that had already advanced the readout to its event was rejected, and d_cosim cannot go back. With 3 ns edges the readout events fall in the short steps that follow a clock corner. A slow edge places them in steps of 1 ns to 2 ns, which are rejected more often.
-- Fix: none yet. The clock stays at 3 ns edges from 1 kohm into 20 fF. The same failure appeared in the first 11 us of a deck outside the tree, which is a quick test for any later clock.
+- Fix: none yet. The clock stays at 3 ns edges from 1 kohm into 20 fF. The first 11 us of a copy of the deck show the same failure, at 10.33 us, with edges of 10 ns and of 25 ns from 1 kohm as well, and none with the 3 ns edges over 12 us. That window is a quick test for any later clock.
 - Run: `signoff sim signoff/pucsunspike.toml array --corner tt` for the full runs, and copies of the deck that signoff wrote, with `rusage all` after `tran`, outside the tree.
