@@ -205,7 +205,7 @@ We ran each changed bench at tt with the old and the new cap, in one sitting on 
 | `pixel_mc`, 1 nA run, nominal sample (schematic pixel) | 2 ns to 10 ns | rate_1n_khz 105.73, rate_10p_hz 1091.9, pairing_errors 0 | rate_1n_khz 105.76, rate_10p_hz 1091.9, pairing_errors 0 | 17.1 | 11.4 |
 | `startup` (extracted) | 1 us to 5 us | iref_error_pct 0.00681, tail_na 164.48 | iref_error_pct 0.00675, tail_na 164.48 | 77.9 | 36.8 |
 
-The rate moved by 0.1% against a margin of 19% (90 kHz), the width by 0.2 ns against 250 ns to 1000 ns, ratio_1n by 0.0003 against a margin of 0.15, and the start-up error by 0.0001 points against 5%. The 10 pA figures and the pairing counts did not move.
+The rate moved by 0.1% against a margin of 19% (90 kHz), the width by 0.2 ns against 250 ns to 1000 ns, ratio_1n by 0.0003 against a margin of 0.15, and the start-up error by less than 0.0001 points against 5%. The 10 pA figures and the pairing counts did not move.
 
 Commands: `signoff sim signoff/pixel_array.toml pixel_array_rate --corner tt`, `signoff sim signoff/pucsunspike.toml linearity --corner tt`, `signoff sim signoff/pucsunspike.toml pixel_mc --corner tt --samples 0` (signoff takes 0 or at least 2 samples) and `signoff sim signoff/pucsunspike.toml startup --corner tt`. The unchanged benches took, at tt: `pixel` 313.8 s for its two runs (tt, and tt at 70 C and 1.62 V), `array` 726.8 s (12 min 11 s wall) and `array_scan` 383.9 s.
 
@@ -214,6 +214,6 @@ Commands: `signoff sim signoff/pixel_array.toml pixel_array_rate --corner tt`, `
 - Found: in the first 3 us of `array` at tt, `rusage all` after `tran` gave 2459 time points (232 rejected) and 5492 iterations, against 433 time points with the clock source held at 0 V. Matrix load took 14.3 s and factoring 5.9 s of 24.1 s. The clock costs about 70 steps a period. After every corner of the pulse the step starts again at 1 ps to 25 ps, usually after one or two rejections, and doubles back to the 10 ns cap over some ten steps. The same clock in a small deck without the array restarts at 1 ns. With the clock kept away from the readout (its bridge input tied to 0 V) the count was 2426, so the bridges and the co-simulated readout cost almost nothing. The full run accepted 42,226 points.
 - Tried, each over the same 3 us: edges of 10 ns (2191 points), 25 ns (1907), 25 ns from 100 ohm (1775), 25 ns into 1 fF (1649), a 1 pF clock load (4321), and edges shaped by tanh with no breakpoints (3024 to 4297, a third of them rejected).
 - Failed: with 25 ns edges from 100 ohm the whole `array` run took 580.7 s with 31,341 points, but ngspice reported "time reversal in Icarus Shim VPI" seven times, which voids the run. The four that we read fell on clock edges where the readout changed `valid`.
-- Cause: a step that had already advanced the readout to its event was rejected, and d_cosim cannot go back. With 3 ns edges the readout events fall in the short steps that follow a clock corner. A slow edge places them in steps of 1 ns to 2 ns, which are rejected more often.
+- Cause: a step that had already advanced the readout to its event was rejected, and d_cosim cannot go back (XSPICE was 0.06 ns to 0.8 ns behind the co-simulation). We think that with 3 ns edges the readout events fall in the short steps that follow a clock corner. A slow edge places them in steps of 1 ns to 2 ns, which are rejected more often.
 - Fix: none yet. The clock stays at 3 ns edges from 1 kohm into 20 fF. The first 11 us of a copy of the deck show the same failure, at 10.33 us, with edges of 10 ns and of 25 ns from 1 kohm as well, and none with the 3 ns edges over 12 us. That window is a quick test for any later clock.
 - Run: `signoff sim signoff/pucsunspike.toml array --corner tt` for the full runs, and copies of the deck that signoff wrote, with `rusage all` after `tran`, outside the tree.
