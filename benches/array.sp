@@ -6,8 +6,10 @@ pucsunspike array with a 2 by 2 spot and the co-simulated readout
 * CLOCK AND RESETS
 * The readout leaves reset at 1 us and the pixels at 1.5 us, then 500 clocks follow.
 vclock clk_source 0 pulse(0 {vdd} 25n 3n 3n 47n 100n)
-rclock clk_source clk 1k
-cclock clk 0 20f
+* A clock buffer of 100 ohm into 5 fF of route. The edges stay at 3 ns because slower
+* ones let a rejected step run the co-simulated readout backwards in time.
+rclock clk_source clk 100
+cclock clk 0 5f
 vrst rst_source 0 pwl(0 0 1u 0 1.003u {vdd})
 rrst rst_source rst_n 1k
 crst rst_n 0 10f

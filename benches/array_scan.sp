@@ -5,8 +5,10 @@ pucsunspike array scan, every pixel fires in turn through the co-simulated reado
 
 * CLOCK AND RESETS
 vclock clk_source 0 pulse(0 {vdd} 25n 3n 3n 47n 100n)
-rclock clk_source clk 1k
-cclock clk 0 20f
+* A clock buffer of 100 ohm into 5 fF of route. The edges stay at 3 ns because slower
+* ones let a rejected step run the co-simulated readout backwards in time.
+rclock clk_source clk 100
+cclock clk 0 5f
 vrst rst_source 0 pwl(0 0 0.3u 0 0.303u {vdd})
 rrst rst_source rst_n 1k
 crst rst_n 0 10f

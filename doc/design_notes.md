@@ -207,7 +207,7 @@ We ran each changed bench at tt with the old and the new cap, in one sitting on 
 
 The rate moved by 0.1% against a margin of 19% (90 kHz), the width by 0.2 ns against 250 ns to 1000 ns, ratio_1n by 0.0003 against a margin of 0.15, and the start-up error by less than 0.0001 points against 5%. The 10 pA figures and the pairing counts did not move.
 
-Commands: `signoff sim signoff/pixel_array.toml pixel_array_rate --corner tt`, `signoff sim signoff/pucsunspike.toml linearity --corner tt`, `signoff sim signoff/pucsunspike.toml pixel_mc --corner tt --samples 0` (signoff takes 0 or at least 2 samples) and `signoff sim signoff/pucsunspike.toml startup --corner tt`. The unchanged benches took, at tt: `pixel` 313.8 s for its two runs (tt, and tt at 70 C and 1.62 V), `array` 726.8 s (12 min 11 s wall) and `array_scan` 383.9 s.
+Commands: `signoff sim signoff/pixel_array.toml pixel_array_rate --corner tt`, `signoff sim signoff/pucsunspike.toml linearity --corner tt`, `signoff sim signoff/pucsunspike.toml pixel_mc --corner tt --samples 0` (signoff takes 0 or at least 2 samples) and `signoff sim signoff/pucsunspike.toml startup --corner tt`. `pixel` keeps its cap and took 313.8 s for its two runs at tt (27 C and 1.8 V, and 70 C and 1.62 V). `array` and `array_scan` keep their 10 ns caps, and their clock is in the note below.
 
 ## Time steps of the array runs
 
@@ -215,5 +215,5 @@ Commands: `signoff sim signoff/pixel_array.toml pixel_array_rate --corner tt`, `
 - Tried, each over the same 3 us: edges of 10 ns (2191 points), 25 ns (1907), 25 ns from 100 ohm (1775), 25 ns into 1 fF (1649), a 1 pF clock load (4321), and edges shaped by tanh with no breakpoints (3024 to 4297, a third of them rejected).
 - Failed: with 25 ns edges from 100 ohm the whole `array` run took 580.7 s with 31,341 points, but ngspice reported "time reversal in Icarus Shim VPI" seven times, which voids the run. The four that we read fell on clock edges where the readout changed `valid`.
 - Cause: a step that had already advanced the readout to its event was rejected, and d_cosim cannot go back (XSPICE was 0.06 ns to 0.8 ns behind the co-simulation). We think that with 3 ns edges the readout events fall in the short steps that follow a clock corner. A slow edge places them in steps of 1 ns to 2 ns, which are rejected more often.
-- Fix: none yet. The clock stays at 3 ns edges from 1 kohm into 20 fF. The first 11 us of a copy of the deck show the same failure, at 10.33 us, with edges of 10 ns and of 25 ns from 1 kohm as well, and none with the 3 ns edges over 12 us. That window is a quick test for any later clock.
+- Fix: the clock keeps its 3 ns edges and is driven from 100 ohm into 5 fF of route, against 1 kohm into 20 fF before (1931 points in the first 3 us). The whole `array` run at tt then took 636.1 s with 33,354 points, against 726.8 s with 42,226, and gave the same figures (function_errors 0, four reports each of addresses 5 and 6, five each of 9 and 10, no other address, collisions 1). `array_scan` took 359.0 s against 383.9 s, with address_errors 0 in both. Neither run reported a time reversal. `array` is still above 10 minutes of CPU on this host (10 min 40 s wall), and the restart after each clock corner is what remains to cut. The first 11 us of a copy of the deck show the same failure, at 10.33 us, with edges of 10 ns and of 25 ns from 1 kohm as well, and none with 3 ns edges (from 1 kohm into 20 fF over 12 us, and from 100 ohm into 5 fF over 11 us). That window is a quick test for any later clock.
 - Run: `signoff sim signoff/pucsunspike.toml array --corner tt` for the full runs, and copies of the deck that signoff wrote, with `rusage all` after `tran`, outside the tree.
