@@ -1,9 +1,14 @@
-pucsunspike array supply current with every pixel at 1 nA
+pucsunspike array supply current with every pixel at 1 nA, lit at scattered phases
 
 .include array_bench.spice
 
+* PHASE STEP
+* A sixteenth of the period at VTH 0.15 V, so the first firings spread over one period.
+.param phase=0.38u
+
 * EXTERNAL RESET
-vreset reset_source 0 pwl(0 {vdd} 1u {vdd} 1.003u 0)
+* Held high for the first 2 us, which gives the supply in reset and clears every latch.
+vreset reset_source 0 pwl(0 {vdd} 2u {vdd} 2.003u 0)
 
 * IP
 xip vdd 0 vth reset row_n0 row_n1 row_n2 row_n3 col_n0 col_n1 col_n2 col_n3
@@ -21,17 +26,74 @@ ccol2 col_n2 0 7f
 ccol3 col_n3 0 7f
 
 * PHOTODIODES
-* Every pixel is lit.
-xpd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 0 photodiodes background=1n
+* Pixel k (row k/4, column k%4) is lit at 2.1 us plus 4 column + 3 row phase steps,
+* modulo 16. Pixels on one row are then 4 steps apart and pixels on one column at
+* least 3, so no two requests on a line overlap.
+xpd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 0 photodiodes background=0
+ilight0 0 pd0 pwl(0 0 {2.1u+0*phase} 0 {2.11u+0*phase} 1n)
+ilight1 0 pd1 pwl(0 0 {2.1u+4*phase} 0 {2.11u+4*phase} 1n)
+ilight2 0 pd2 pwl(0 0 {2.1u+8*phase} 0 {2.11u+8*phase} 1n)
+ilight3 0 pd3 pwl(0 0 {2.1u+12*phase} 0 {2.11u+12*phase} 1n)
+ilight4 0 pd4 pwl(0 0 {2.1u+3*phase} 0 {2.11u+3*phase} 1n)
+ilight5 0 pd5 pwl(0 0 {2.1u+7*phase} 0 {2.11u+7*phase} 1n)
+ilight6 0 pd6 pwl(0 0 {2.1u+11*phase} 0 {2.11u+11*phase} 1n)
+ilight7 0 pd7 pwl(0 0 {2.1u+15*phase} 0 {2.11u+15*phase} 1n)
+ilight8 0 pd8 pwl(0 0 {2.1u+6*phase} 0 {2.11u+6*phase} 1n)
+ilight9 0 pd9 pwl(0 0 {2.1u+10*phase} 0 {2.11u+10*phase} 1n)
+ilight10 0 pd10 pwl(0 0 {2.1u+14*phase} 0 {2.11u+14*phase} 1n)
+ilight11 0 pd11 pwl(0 0 {2.1u+2*phase} 0 {2.11u+2*phase} 1n)
+ilight12 0 pd12 pwl(0 0 {2.1u+9*phase} 0 {2.11u+9*phase} 1n)
+ilight13 0 pd13 pwl(0 0 {2.1u+13*phase} 0 {2.11u+13*phase} 1n)
+ilight14 0 pd14 pwl(0 0 {2.1u+1*phase} 0 {2.11u+1*phase} 1n)
+ilight15 0 pd15 pwl(0 0 {2.1u+5*phase} 0 {2.11u+5*phase} 1n)
 
 .control
 set num_threads=1
-save vsupply#branch
-tran 2n 41u
+save vsupply#branch v(pd0) v(pd7)
 
-* Averaged from 11 us so the first, synchronous spikes of all pixels are left out.
-meas tran supply_avg avg vsupply#branch from=11u to=41u
+* THRESHOLD STEP
+* VTH is 0.15 V until 22 us and 0.25 V after. The step leaves every pixel below both
+* thresholds and in a cycle that began at its own reset, so each pixel's next cycle is a
+* whole cycle at 0.25 V with the scattered phases kept, and no second settling is needed.
+alter @vthreshold[pwl] = [ 0 0.15 22u 0.15 22.01u 0.25 ]
+
+* The 10 ns cap moved every figure by 0.1% or less against a 2 ns cap at tt.
+tran 2n 35u 0 10n
+
+* SUPPLY IN RESET
+meas tran supply_reset avg vsupply#branch from=1u to=2u
+let idd_reset = -supply_reset * 1e6
+echo "idd_reset_ua = $&idd_reset"
+
+* VTH 0.15 V
+* One period of pd0 that ends at the step. pd7 is lit last, and its first reset must
+* come before the window.
+meas tran reset_first when v(pd0)=0.1 fall=1
+meas tran reset_third when v(pd0)=0.1 fall=3
+meas tran last_lit when v(pd7)=0.1 fall=1
+let period_low = (reset_third - reset_first) / 2
+let window_start = 22u - period_low
+meas tran supply_low avg vsupply#branch from=$&window_start to=22u
+let idd_low = -supply_low * 1e6
+let settle_us = (window_start - last_lit) * 1e6
+let period_low_us = period_low * 1e6
+echo "idd_vth_150mv_ua = $&idd_low"
+echo "period_vth_150mv_us = $&period_low_us"
+echo "settle_us = $&settle_us"
+
+* VTH 0.25 V
+* The period is pd0's first cycle after the step, reset to reset. Only a reset from
+* 0.25 V crosses 0.2 V. The window starts once every request of the 0.15 V cycles is over.
+meas tran high_reset when v(pd0)=0.2 fall=1 td=22u
+let before_high = high_reset - 50n
+meas tran cycle_start when v(pd0)=0.1 fall=last to=$&before_high
+meas tran cycle_end when v(pd0)=0.1 fall=1 td=$&before_high
+let period = cycle_end - cycle_start
+let window_end = 23.5u + period
+meas tran supply_avg avg vsupply#branch from=23.5u to=$&window_end
 let idd = -supply_avg * 1e6
+let period_us = period * 1e6
 echo "idd_ua = $&idd"
+echo "period_us = $&period_us"
 .endc
 .end

@@ -191,3 +191,13 @@ Each note gives what failed, its cause, its fix and the run that showed it. A fi
 - Cause: the scan starts with the external reset low, and the operating point left pixel 12's latches half set.
 - Fix: the scan deck starts every latch cleared, as the pixel bench does. The scan then gave 0 at tt.
 - Run: `signoff sim signoff/pucsunspike.toml array_scan --corner tt`.
+
+## Supply current under scattered firing
+
+- Failed: the supply deck released all 16 pixels at one instant with one photocurrent, so the identical extracted pixels fired in lock-step and each request line carried one request a period instead of four (Design review, R18). With the lights started at scattered phases the drawn array drew 8% to 11% more than the lock-step deck, 5.09 uA at fast against the 5 uA row.
+- Cause: the deck, not the circuit. The pull-ups' current while a line is low was counted once for four requests.
+- Fix: the deck holds the external reset for 2 us, then lights pixel k at its own phase, a sixteenth of the period apart. The phase of the pixel in row r and column c is 4c + 3r steps, modulo 16, so the pixels of a row are 4 steps apart and those of a column at least 3 (1.1 us at VTH 0.15 V). The sequence first proposed for this deck, 0 8 4 12 2 10 6 14 1 9 5 13 3 11 7 15, spaced the rows well but put the four pixels of each column within 3 steps, with neighbours one step (0.58 us) apart, about one request width.
+- Each figure is an average over exactly one period, measured from `pd0`'s resets, after every pixel has fired. VTH is 0.15 V up to 22 us and 0.25 V after. The step leaves every pixel below both thresholds in a cycle that began at its own reset, so the next cycle of each pixel is a whole cycle at 0.25 V and needs no second settling. This keeps one run near 7 min of CPU at tt. The 0.25 V window starts 1.5 us after the step, when the last 0.15 V request is over, and every pixel fires once in it.
+- The deck prints `idd_ua` (VTH 0.25 V, judged by the row), `idd_vth_150mv_ua` (the highest spike rate), `idd_reset_ua` (external reset high), both periods, and `settle_us`, the time from the last pixel's first reset to the start of the 0.15 V window.
+- Step cap: at tt, before the supply fix, a 10 ns cap gave 4.509 uA, 5.089 uA and 6.049 uA against 4.504 uA, 5.083 uA and 6.049 uA with a 2 ns cap, and the period moved from 9.090 us to 9.097 us. The 10 ns run took 424 s of CPU and the 2 ns run 540 s.
+- Run: `signoff sim signoff/pucsunspike.toml supply --corner tt`, and the same deck written by it rerun with `tran 2n 35u 0 2n`, outside the tree.
