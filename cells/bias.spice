@@ -34,7 +34,7 @@ xstart_hold start vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds start low thr
 * corner. One unit into two tail devices in series sets them, which saves a unit of supply.
 xref_vbp_n vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; core unit, 86 nA
 xref_vbp_p1 vbp vbp vbp_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the OTA tail
-xref_vbp_p2 vbp_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10% shorter, trims the tails for the supply row
+xref_vbp_p2 vbp_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20% shorter, trims the tails for the supply row
 
 * The starved pull-downs need no precise ratio, so a half unit into a diode four times
 * as long sets them near 170 nA and saves 130 nA of reference current.

@@ -8,7 +8,7 @@ xcompare pd vth fire_n vbp vbn_s vbp_s vdd vss comparator
 * FIRING LATCH
 * fire_n is the only slow input and it reaches this stage alone. hold or the external
 * reset clears the latch and cuts both pull-ups, so a clear always wins over a set.
-xfire_pr fire_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, bounds the crowbar while hold rises
+xfire_pr fire_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L 4, halves the crowbar while hold rises, about 190 fC a spike at L 2
 xfire_pc fire_top hold fire_clear vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xfire_ps spike fire_n fire_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; set
 * A request latch that has set completes the firing too, so a half-set latch that
@@ -37,10 +37,13 @@ xnor_nr reset_n reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xnor_ns reset_n fired vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 
 * RESET GATE DRIVER
-* The starved sink pulls the gate alone. A series switch shared its charge with the
-* gate and dropped it to 0.5 V within 30 ns, which turned the reset device off fast.
+* The starved sink pulls the gate alone. A series switch above it shared its charge with
+* the gate and dropped it to 0.5 V within 30 ns, which turned the reset device off fast.
+* The switch below the sink cuts the sink while xgate_p holds the gate high, and the
+* sink's drain stays on the gate, so the fall is unchanged.
 xgate_p gate reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; fast rise
-xgate_s gate vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 170 nA, fall over 10 ns
+xgate_s gate vbn_s gate_tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 170 nA, falls 90% to 10% over 113 ns (tt), 133 ns (slow), 89 ns (fast)
+xgate_sw gate_tail reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off with xgate_p on, 170 nA less per pixel in reset
 
 * RESET SWITCH
 xreset pd gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.25 as=0.25 pd=2.04 ps=2.04 ; L 0.5 leaks 10 pA at ff and 70 C
@@ -48,7 +51,7 @@ xreset pd gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.25 as=0.25 p
 * REQUEST LATCH
 * Two NORs, set by fired and cleared by end or the external reset. A NOR cuts its own
 * pull-up, so the slowly rising end never fights a latch device.
-xbusy_pr busy_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, bounds the crowbar while end rises
+xbusy_pr busy_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L 4, halves the crowbar while end rises, about 100 fC a spike at L 2
 xbusy_pc busy_top end busy_clear vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xbusy_ph busy busy_n busy_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xbusy_nc busy end vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum

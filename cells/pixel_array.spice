@@ -23,29 +23,21 @@ xpixel14 pd14 vth reset row_n3 col_n2 vbp vbn_s vbp_s vbn_w vdd vss pixel
 xpixel15 pd15 vth reset row_n3 col_n3 vbp vbn_s vbp_s vbn_w vdd vss pixel
 
 * LINE PULL-UPS
-xpull_row0a row_n0 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_row0b row_n0 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_row0c row_n0 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_row1a row_n1 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_row1b row_n1 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_row1c row_n1 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_row2a row_n2 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_row2b row_n2 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_row2c row_n2 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_row3a row_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_row3b row_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_row3c row_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_col0a col_n0 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_col0b col_n0 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_col0c col_n0 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_col1a col_n1 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_col1b col_n1 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_col1c col_n1 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_col2a col_n2 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_col2b col_n2 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_col2c col_n2 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_col3a col_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_col3b col_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
-xpull_col3c col_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; third of 0.26 uA
+xpull_row0a row_n0 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_row0b row_n0 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_row1a row_n1 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_row1b row_n1 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_row2a row_n2 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_row2b row_n2 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_row3a row_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_row3b row_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_col0a col_n0 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_col0b col_n0 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_col1a col_n1 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_col1b col_n1 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_col2a col_n2 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_col2b col_n2 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_col3a col_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
+xpull_col3b col_n3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; half of 0.17 uA, two units so a request holds less current
 
 .ends pixel_array

@@ -201,3 +201,49 @@ Each note gives what failed, its cause, its fix and the run that showed it. A fi
 - The deck prints `idd_ua` (VTH 0.25 V, judged by the row), `idd_vth_150mv_ua` (the highest spike rate), `idd_reset_ua` (external reset high), both periods, and `settle_us`, the time from the last pixel's first reset to the start of the 0.15 V window.
 - Step cap: at tt, before the supply fix, a 10 ns cap gave 4.509 uA, 5.089 uA and 6.049 uA against 4.504 uA, 5.083 uA and 6.049 uA with a 2 ns cap, and the period moved from 9.090 us to 9.097 us. The 10 ns run took 424 s of CPU and the 2 ns run 540 s.
 - Run: `signoff sim signoff/pucsunspike.toml supply --corner tt`, and the same deck written by it rerun with `tran 2n 35u 0 2n`, outside the tree.
+
+## Charge drawn per spike
+
+We metered one lit pixel of the extracted array (pixel 5, row 1, column 1, at 1 nA, every other pixel dark) at ff, 1.8 V, 27 C, before the supply fix below. Each pfet of that pixel with a terminal on vdd, and the pull-ups of its two lines, was fed through its own 0 V source. Each group's charge is its average current over three periods less its dark current, times the period. A gate's charge is counted in the stage that drives it.
+
+| Group | Devices | VTH 0.25 V (fC) | VTH 0.15 V (fC) |
+|---|---|---|---|
+| Row line pull-ups | three of `row_n1` | 174 | 174 |
+| Column line pull-ups | three of `col_n1` | 147 | 146 |
+| Firing latch | `xfire_pr` chain, `xspike_p` | 199 | 201 |
+| Spike buffer | `xfired_p` | 32 | 32 |
+| Request latch | `xbusy_pr` chain, `xidle_ps` chain | 97 | 97 |
+| End inverter | `xend_sw`, `xend_p` | 89 | 89 |
+| Reset gate driver | `xgate_p` | 38 | 38 |
+| Reset NOR | `xnor_pr` chain | 20 | 20 |
+| Hold | `xhold_sw` chain | 22 | 22 |
+| Ramp switch inverter | `xramp_en_p` | 20 | 20 |
+| Ramp precharge | `xramp_pre_s` | 19 | 19 |
+| Starved inverter | `xstarve_p` | 18 | 18 |
+| OTA tail | `xtail` | -24 | -15 |
+| Bias cell | all | -9 | -6 |
+| Sum | | 840 | 854 |
+
+- The periods were 9.23 us and 6.22 us. The charge does not depend on VTH, so the supply grows with the spike rate alone.
+- About 150 fC of the line pull-ups' 321 fC charges the lines (49 fF and 33 fF with the readout inputs). The rest is the pull-ups' current while the request holds the line low.
+- Most of the firing and request latches' charge is crowbar current. `hold` and `end` rise over tens of nanoseconds, and until they cut the latch's pull-up chain, the clear device pulls against it. The end inverter's crowbar flows while the ramp passes its trip.
+- The whole supply of the array, less its level before the light, gave 0.53 pC and 0.65 pC. We did not trace the difference. The dark level was taken from 1 us to 3 us after the external reset fell, and a slow settling of the dark pixels would explain it, so we take the metered sum.
+- Run: the supply deck written by `signoff sim signoff/pucsunspike.toml supply --corner fast`, rewritten with one lit pixel and the metered groups, outside the tree.
+
+## Supply current with scattered phases
+
+- Failed: with the scattered deck, `supply.idd_ua` was about 5.2 uA at fast (5.09 uA with the first proposed phase sequence), and 4.509 uA at tt, against 5 uA and our aim of 4.75 uA, a 5% margin.
+- Cause: at ff, 1.8 V, 27 C the 16 comparator tails drew 3.06 uA (191 nA each) and the bias cell 0.55 uA, so two thirds of the row is static. The spikes added 0.84 pC each (see the note above), and the largest shares were the pull-ups' current while a line is held low and the crowbar of the two latches while `hold` and `end` rise.
+- Fix, in two steps, each on the extracted array:
+  - The second device of the `vbp` reference is 20% shorter than the tail (L 1.6 um, 1.8 um before), so the tails fall from 191 nA to 179 nA at ff. The reset gate's sink got a switch below it (next note), and `xfire_pb` was tried at L 4 um. The supply was 4.990 uA at fast, and the delay at slow 0.4845 us. `xfire_pb` at L 4 saved only 12 fC a spike, because the crowbar flows mostly through the latch's own feedback device, so it went back to the minimum.
+  - `xfire_pr` and `xbusy_pr` at L 4 um (L 2 before), which limits the current that the clear devices fight, and two pull-ups on each line instead of three, so each line is held at about 0.17 uA. The supply became 4.885 uA at fast.
+- Cost: the delay at slow rose from 0.467 us to 0.492 us against 0.5 us, and the longest request low time at slow from 603 ns to 720 ns, because the lines now rise more slowly. The row (250 ns to 1 us) and pairing hold at slow, tt and fast. The pixel is 89.7 um by 36.3 um and the array 58,170 um2.
+- Still open: the margin at fast is 2.3%, short of the 5% aim. The tails are the largest share and have no room left at slow. The end inverter's crowbar (about 90 fC a spike) and the request latch's remaining crowbar are the next candidates.
+- Run: `signoff sim signoff/pucsunspike.toml supply --corner fast` and `signoff sim signoff/pucsunspike.toml pixel --corner slow` after each step, then the pixel bench at fast and tt and the supply at tt and slow.
+
+## The reset gate's sink was always on
+
+- Failed: `xgate_s` sank 170 nA against `xgate_p` whenever `reset_n` was low, so the array drew 6.05 uA at tt with the external reset high (Design review, R20). Its comment gave a fall of 10 ns.
+- Cause: the sink's source was on ground, and nothing cut it while `xgate_p` held the gate high.
+- Fix: a minimum switch on `reset_n` below the sink (`xgate_sw`). A switch above the sink had shared its charge with the gate. Below it, the node between them rises only until the sink cuts off, so the gate loses little charge when the switch closes. The array then drew 3.40 uA at fast with the reset high (`idd_reset_ua`), and the reset gate driver's charge fell from 38 fC to 28 fC a spike. The gate falls from 90% to 10% of the supply over 113 ns at tt, 133 ns at slow and 89 ns at fast (pixel bench waveforms, extracted), against 127 ns, 150 ns and 101 ns before, and the reset level of `pd` stayed between -8.7 mV and -12.9 mV.
+- Run: `signoff sim signoff/pucsunspike.toml pixel --corner slow`, `--corner fast` and `--corner tt`, with the gate waveforms that the bench saves.
