@@ -49,7 +49,7 @@ ilight15 0 pd15 pwl(0 0 {2.1u+5*phase} 0 {2.11u+5*phase} 1n)
 
 .control
 set num_threads=1
-save vsupply#branch v(pd0) v(pd7)
+save vsupply#branch v(pd0) v(xip.xarray.xpixel0_gate) v(xip.xarray.xpixel7_gate)
 
 * THRESHOLD STEP
 * VTH is 0.15 V until 22 us and 0.25 V after. The step leaves every pixel below both
@@ -66,11 +66,12 @@ let idd_reset = -supply_reset * 1e6
 echo "idd_reset_ua = $&idd_reset"
 
 * VTH 0.15 V
-* One period of pd0 that ends at the step. pd7 is lit last, and its first reset must
-* come before the window.
-meas tran reset_first when v(pd0)=0.1 fall=1
-meas tran reset_third when v(pd0)=0.1 fall=3
-meas tran last_lit when v(pd7)=0.1 fall=1
+* One period of pixel 0 that ends at the step. Resets are taken from the rise of the
+* reset gate, because a neighbour's reset can kick a slowly rising pd back across a level.
+* Pixel 7 is lit last, and its first reset must come before the window.
+meas tran reset_first when v(xip.xarray.xpixel0_gate)=0.9 rise=1
+meas tran reset_third when v(xip.xarray.xpixel0_gate)=0.9 rise=3
+meas tran last_lit when v(xip.xarray.xpixel7_gate)=0.9 rise=1
 let period_low = (reset_third - reset_first) / 2
 let window_start = 22u - period_low
 meas tran supply_low avg vsupply#branch from=$&window_start to=22u
@@ -82,12 +83,12 @@ echo "period_vth_150mv_us = $&period_low_us"
 echo "settle_us = $&settle_us"
 
 * VTH 0.25 V
-* The period is pd0's first cycle after the step, reset to reset. Only a reset from
-* 0.25 V crosses 0.2 V. The window starts once every request of the 0.15 V cycles is over.
-meas tran high_reset when v(pd0)=0.2 fall=1 td=22u
-let before_high = high_reset - 50n
-meas tran cycle_start when v(pd0)=0.1 fall=last to=$&before_high
-meas tran cycle_end when v(pd0)=0.1 fall=1 td=$&before_high
+* The period is pixel 0's first cycle after the step, reset to reset. pd rises above
+* 0.22 V only under the higher threshold. The window starts once every request of the
+* 0.15 V cycles is over.
+meas tran high_crossing when v(pd0)=0.22 rise=1 td=22u
+meas tran cycle_start when v(xip.xarray.xpixel0_gate)=0.9 rise=last to=$&high_crossing
+meas tran cycle_end when v(xip.xarray.xpixel0_gate)=0.9 rise=1 td=$&high_crossing
 let period = cycle_end - cycle_start
 let window_end = 23.5u + period
 meas tran supply_avg avg vsupply#branch from=23.5u to=$&window_end

@@ -54,7 +54,7 @@ xref_vbp_pu_p1 vbp_pu vbp_pu vbp_pu_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad
 xref_vbp_pu_p2 vbp_pu_mid vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; as one pull-up unit
 * Each request pulls a row and a column line down through the pull-ups' gate overlap, which
 * kicked vbp_pu by about 28 mV for microseconds and slowed the rise of any other line then
-* released. The pull-ups' own gates hold about 0.3 pF; 2.8 pF of pfet gate to vdd held the
+* released. The pull-ups' own gates hold about 0.2 pF; 2.8 pF of pfet gate to vdd held the
 * line within 12 mV, and it keeps the line steady against vdd.
 xdecap_pu1 vdd vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.7 pF
 xdecap_pu2 vdd vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.7 pF

@@ -8,7 +8,7 @@ xcompare pd vth fire_n vbp vbn_s vbp_s vdd vss comparator
 * FIRING LATCH
 * fire_n is the only slow input and it reaches this stage alone. hold or the external
 * reset clears the latch and cuts both pull-ups, so a clear always wins over a set.
-xfire_pr fire_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L 4, halves the crowbar while hold rises, about 190 fC a spike at L 2
+xfire_pr fire_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, bounds the crowbar while hold rises, but L 4 drew 211 fC a spike against 187 fC at L 2 (ff)
 xfire_pc fire_top hold fire_clear vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xfire_ps spike fire_n fire_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; set
 * A request latch that has set completes the firing too, so a half-set latch that
@@ -51,7 +51,7 @@ xreset pd gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.25 as=0.25 p
 * REQUEST LATCH
 * Two NORs, set by fired and cleared by end or the external reset. A NOR cuts its own
 * pull-up, so the slowly rising end never fights a latch device.
-xbusy_pr busy_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L 4, halves the crowbar while end rises, about 100 fC a spike at L 2
+xbusy_pr busy_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, bounds the crowbar while end rises, 95 fC a spike at L 4 against 103 fC at L 2 (ff)
 xbusy_pc busy_top end busy_clear vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xbusy_ph busy busy_n busy_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xbusy_nc busy end vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum

@@ -197,7 +197,7 @@ Each note gives what failed, its cause, its fix and the run that showed it. A fi
 - Failed: the supply deck released all 16 pixels at one instant with one photocurrent, so the identical extracted pixels fired in lock-step and each request line carried one request a period instead of four (Design review, R18). With the lights started at scattered phases the drawn array drew 8% to 11% more than the lock-step deck, 5.09 uA at fast against the 5 uA row.
 - Cause: the deck, not the circuit. The pull-ups' current while a line is low was counted once for four requests.
 - Fix: the deck holds the external reset for 2 us, then lights pixel k at its own phase, a sixteenth of the period apart. The phase of the pixel in row r and column c is 4c + 3r steps, modulo 16, so the pixels of a row are 4 steps apart and those of a column at least 3 (1.1 us at VTH 0.15 V). The sequence first proposed for this deck, 0 8 4 12 2 10 6 14 1 9 5 13 3 11 7 15, spaced the rows well but put the four pixels of each column within 3 steps, with neighbours one step (0.58 us) apart, about one request width.
-- Each figure is an average over exactly one period, measured from `pd0`'s resets, after every pixel has fired. VTH is 0.15 V up to 22 us and 0.25 V after. The step leaves every pixel below both thresholds in a cycle that began at its own reset, so the next cycle of each pixel is a whole cycle at 0.25 V and needs no second settling. This keeps one run near 7 min of CPU at tt. The 0.25 V window starts 1.5 us after the step, when the last 0.15 V request is over, and every pixel fires once in it.
+- Each figure is an average over exactly one period of pixel 0, measured from the rises of its reset gate, after every pixel has fired. VTH is 0.15 V up to 22 us and 0.25 V after. The step leaves every pixel below both thresholds in a cycle that began at its own reset, so the next cycle of each pixel is a whole cycle at 0.25 V and needs no second settling. This keeps one run near 7 min of CPU at tt. The 0.25 V window starts 1.5 us after the step, when the last 0.15 V request is over, and every pixel fires once in it.
 - The deck prints `idd_ua` (VTH 0.25 V, judged by the row), `idd_vth_150mv_ua` (the highest spike rate), `idd_reset_ua` (external reset high), both periods, and `settle_us`, the time from the last pixel's first reset to the start of the 0.15 V window.
 - Step cap: at tt, before the supply fix, a 10 ns cap gave 4.509 uA, 5.089 uA and 6.049 uA against 4.504 uA, 5.083 uA and 6.049 uA with a 2 ns cap, and the period moved from 9.090 us to 9.097 us. The 10 ns run took 424 s of CPU and the 2 ns run 540 s.
 - Run: `signoff sim signoff/pucsunspike.toml supply --corner tt`, and the same deck written by it rerun with `tran 2n 35u 0 2n`, outside the tree.
@@ -232,11 +232,20 @@ We metered one lit pixel of the extracted array (pixel 5, row 1, column 1, at 1 
 
 ## Supply current with scattered phases
 
-- Failed: with the scattered deck, `supply.idd_ua` was about 5.2 uA at fast (5.09 uA with the first proposed phase sequence), and 4.509 uA at tt, against 5 uA and our aim of 4.75 uA, a 5% margin.
+- Failed: with the scattered deck, `supply.idd_ua` was 4.509 uA at tt (4.455 uA with the first proposed phase sequence), and that sequence gave 5.09 uA at fast, against 5 uA and our aim of 4.75 uA, a 5% margin. The old circuit was not run at fast on the final deck.
 - Cause: at ff, 1.8 V, 27 C the 16 comparator tails drew 3.06 uA (191 nA each) and the bias cell 0.55 uA, so two thirds of the row is static. The spikes added 0.84 pC each (see the note above), and the largest shares were the pull-ups' current while a line is held low and the crowbar of the two latches while `hold` and `end` rise.
 - Fix, in two steps, each on the extracted array:
   - The second device of the `vbp` reference is 20% shorter than the tail (L 1.6 um, 1.8 um before), so the tails fall from 191 nA to 179 nA at ff. The reset gate's sink got a switch below it (next note), and `xfire_pb` was tried at L 4 um. The supply was 4.990 uA at fast, and the delay at slow 0.4845 us. `xfire_pb` at L 4 saved only 12 fC a spike, because the crowbar flows mostly through the latch's own feedback device, so it went back to the minimum.
-  - `xfire_pr` and `xbusy_pr` at L 4 um (L 2 before), which limits the current that the clear devices fight, and two pull-ups on each line instead of three, so each line is held at about 0.17 uA. The supply became 4.885 uA at fast.
+  - `xfire_pr` and `xbusy_pr` at L 4 um (L 2 before), meant to limit the current that the clear devices fight, and two pull-ups on each line instead of three, so each line is held at about 0.17 uA. The supply became 4.885 uA at fast.
+- The metered pixel after the second step (same method as the note above, ff, 1.8 V, 27 C, VTH 0.25 V) shows that the pull-ups did the work: the two lines took 266 fC a spike (342 fC after the first step). The request latch went from 103 fC to 95 fC, but the firing latch rose from 187 fC to 211 fC. So its crowbar is not set by `xfire_pr`, most likely because `spike` now moves more slowly through the trip of `xspike_p`. `xfire_pr` can go back to L 2 um, which also gives back part of the delay at slow. That change has not been simulated yet.
+- Result on the extracted array, scattered deck:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| `idd_ua` (uA) | 4.273 | 3.865 | 4.885 |
+| `idd_vth_150mv_ua` (uA) | 4.852 | 4.383 | 5.548 |
+| `idd_reset_ua` (uA) | 2.952 | 2.650 | 3.398 |
+
 - Cost: the delay at slow rose from 0.467 us to 0.492 us against 0.5 us, and the longest request low time at slow from 603 ns to 720 ns, because the lines now rise more slowly. The row (250 ns to 1 us) and pairing hold at slow, tt and fast. The pixel is 89.7 um by 36.3 um and the array 58,170 um2.
 - Still open: the margin at fast is 2.3%, short of the 5% aim. The tails are the largest share and have no room left at slow. The end inverter's crowbar (about 90 fC a spike) and the request latch's remaining crowbar are the next candidates.
 - Run: `signoff sim signoff/pucsunspike.toml supply --corner fast` and `signoff sim signoff/pucsunspike.toml pixel --corner slow` after each step, then the pixel bench at fast and tt and the supply at tt and slow.
@@ -247,3 +256,10 @@ We metered one lit pixel of the extracted array (pixel 5, row 1, column 1, at 1 
 - Cause: the sink's source was on ground, and nothing cut it while `xgate_p` held the gate high.
 - Fix: a minimum switch on `reset_n` below the sink (`xgate_sw`). A switch above the sink had shared its charge with the gate. Below it, the node between them rises only until the sink cuts off, so the gate loses little charge when the switch closes. The array then drew 3.40 uA at fast with the reset high (`idd_reset_ua`), and the reset gate driver's charge fell from 38 fC to 28 fC a spike. The gate falls from 90% to 10% of the supply over 113 ns at tt, 133 ns at slow and 89 ns at fast (pixel bench waveforms, extracted), against 127 ns, 150 ns and 101 ns before, and the reset level of `pd` stayed between -8.7 mV and -12.9 mV.
 - Run: `signoff sim signoff/pucsunspike.toml pixel --corner slow`, `--corner fast` and `--corner tt`, with the gate waveforms that the bench saves.
+
+## A neighbour's reset counted as a reset in the supply deck
+
+- Failed: at tt the supply deck gave a 0.15 V period of 5.22 us, against 6.24 us at fast and 6.28 us at tt before the supply fix, so the 0.15 V window was short by a sixth.
+- Cause: the deck took pixel 0's resets from falls of `pd0` through 0.1 V. The third such fall came at 18.77 us, between two resets, most likely a neighbour's reset kicking the slowly rising `pd0` back across the level, as in the scan run. The reset gate rose at 8.3 us, near 14.6 us and at 21.0 us, so that fall was not a reset.
+- Fix: the deck takes each reset from the rise of the pixel's reset gate through half supply, and finds the first cycle at 0.25 V from `pd0` rising through 0.22 V. The same run then gave 6.316 us and 4.852 uA at tt (4.822 uA before), and unchanged figures at fast.
+- Run: `signoff sim signoff/pucsunspike.toml supply --corner tt,fast -j 2`.
