@@ -48,7 +48,7 @@ xstart_hold start vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds start low thr
 xref_vbp_n1 vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; core unit
 xref_vbp_n2 vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xref_vbp_p1 vbp vbp vbp_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the OTA tail
-xref_vbp_p2 vbp_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10% shorter, trims the tails for the supply row
+xref_vbp_p2 vbp_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20% shorter, trims the tails for the supply row
 
 * The starved pull-downs need no precise ratio. A half unit into four devices in series, each
 * as a pull-down, sets them near four times the line current.
@@ -79,7 +79,7 @@ xref_vbp_pu_p1 vbp_pu vbp_pu vbp_pu_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad
 xref_vbp_pu_p2 vbp_pu_mid vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; as one pull-up unit
 * Each request pulls a row and a column line down through the pull-ups' gate overlap, which
 * kicked vbp_pu by about 28 mV for microseconds and slowed the rise of any other line then
-* released. The pull-ups' own gates hold about 0.3 pF; 2.8 pF of pfet gate to vdd held the
+* released. The pull-ups' own gates hold about 0.2 pF; 2.8 pF of pfet gate to vdd held the
 * line within 12 mV, and it keeps the line steady against vdd.
 xdecap_pu1 vdd vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.7 pF
 xdecap_pu2 vdd vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.7 pF
