@@ -63,6 +63,10 @@ croute_col1 col_n1 0 5f
 croute_col2 col_n2 0 5f
 croute_col3 col_n3 0 5f
 
+* The clock's corners cost most of the steps, and KLU factors the array's matrix in
+* half the time of the default solver.
+.option klu
+
 .control
 set num_threads=1
 save v(clk) v(valid) v(addr3) v(addr2) v(addr1) v(addr0)

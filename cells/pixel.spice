@@ -8,7 +8,7 @@ xcompare pd vth fire_n vbp vbn_s vbp_s vdd vss comparator
 * FIRING LATCH
 * fire_n is the only slow input and it reaches this stage alone. hold or the external
 * reset clears the latch and cuts both pull-ups, so a clear always wins over a set.
-xfire_pr fire_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, bounds the crowbar while hold rises, but L 4 drew 211 fC a spike against 187 fC at L 2 (ff)
+xfire_pr fire_clear reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, bounds the crowbar while hold rises
 xfire_pc fire_top hold fire_clear vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xfire_ps spike fire_n fire_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; set
 * A request latch that has set completes the firing too, so a half-set latch that

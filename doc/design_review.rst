@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, and again later from the specification alone. The first cut was reviewed on its landed tree with runs and waveforms, and the revised plan once more by reading. Each finding below was recomputed, the plan was fixed, and the fix is in the circuit or the logic. The last column names the bench or test of this tree that covers the case. Where the covering part is not built yet, the case stands in ``signoff/pending``.
+The plan was reviewed before any design work by reading and hand calculation, and again later from the specification alone. The first cut was reviewed on its landed tree with runs and waveforms, and the revised plan once more by reading. The drawn array was reviewed on its landed tree by a CI run on a fresh clone, decks run on that tree and a reading of its netlists, benches and layout script, which gave the last eight rows. Two of them are open. Each finding below was recomputed, the plan was fixed, and the fix is in the circuit or the logic. The last column names the bench or test of this tree that covers the case. Where the covering part is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +79,35 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - low
      - The passive crossings are corners of ``signoff/crossings.toml`` with only the request and pairing rows. The fast, hot, low-supply crossing stays in the main configuration with ``at``.
      - ``signoff/crossings.toml`` in CI
+   * - The supply deck released all 16 pixels at one instant with one photocurrent, so they fired in lock-step and each line carried one request a period. At scattered phases the drawn array drew 4.455 uA, 4.015 uA and 5.094 uA at tt, slow and fast, 8% to 11% more.
+     - high
+     - The deck lights each pixel at its own phase, with the pixels of a line far apart, and averages over one measured period after every pixel has fired. The tails are trimmed, each line has two pull-ups, and the reset gate's sink is switched. The fast corner keeps a margin under 5% (see ``signoff/pending``).
+     - row supply at every process corner, on the scattered deck
+   * - No bench powered the array up with the external reset low. The benches that start with reset low force every latch clear with ``.ic``.
+     - low
+     - The ``powerup`` bench ramps the supply over 20 us with the external reset low and no initial conditions, with a dark array and one pixel at 1 nA, and counts the dark lines that are low or pulse once the bias is up.
+     - row powerup at every corner (project row)
+   * - ``xgate_s`` sank about 170 nA against ``xgate_p`` whenever ``reset_n`` was low, about 2.7 uA for the array with the external reset high, and its comment gave a 10 ns fall against 101 ns to 150 ns measured.
+     - low
+     - A minimum switch on ``reset_n`` below the sink. The comment gives the measured fall, and the supply deck prints the supply with the external reset high.
+     - ``pixel`` bench (saved gate), ``supply.idd_reset_ua``
+   * - The comparator's pair and mirror were written as one W 2 um device each but drawn as two W 1 um fingers in another model bin, and the single-pixel bench loaded 13 of about 30 nets with their wiring.
+     - medium
+     - Every matched device is written as its drawn fingers. The single-pixel bench carries the extracted capacitance of every net of the pixel and the couplings over 1 fF, generated from the extracted array by ``benches/single_pixel_loads.py``.
+     - rows sigma_1n, gain_10p, gain_1n and pairing_mc
+   * - The ``vbn_w`` reference diodes were W 4 um under a sink of W 1.64 um fingers, and several half units were width ratios across bins.
+     - medium
+     - ``vbn_w`` ends in seven W 1.64 um fingers, the core units are two W 2 um fingers each, and a half unit is one finger of the same bin.
+     - rows request_low at the corners and the passive crossings, pairing_mc
+   * - CI on a clean clone failed after 63 min. The ``array`` deck had not finished after its 30 minute time-out, every bench stepped at 2 ns through quiet periods, and the three configurations ran one after another.
+     - high
+     - Every transient has a step cap sized for its fastest edge and checked against 2 ns at tt. The ``array`` clock is driven from 100 ohm into 5 fF, the array decks factor with KLU, and ``make check`` runs the configurations side by side.
+     - the CI wall time and the CPU time of each bench, recorded at each landing
+   * - The layout script is a placer and channel router, so every schematic change reshuffles the drawing and moves the extracted figures (a 5% wider sink shortened the requests by 20%).
+     - medium
+     - Open. A script with fixed tables of device places and tracks is later work, once the circuit has settled.
+     - DRC, LVS and the extracted rows after a redraw
+   * - The pixel is about 90 um by 37 um with no photodiode window, a pitch of 2.4 to 1, while the published pixel is 18 um square with a fill factor of 29% (Design of a hybrid pixel for a digital sun sensor, sections 4.2 to 4.4).
+     - medium
+     - Open. A square pitch with a metal-free photodiode window is later work, beyond the specification.
+     - the layout plot and the spot run at the true pitch, once drawn

@@ -350,3 +350,21 @@ We metered one lit pixel of the extracted array (pixel 5, row 1, column 1, at 1 
 - Cause: the deck took pixel 0's resets from falls of `pd0` through 0.1 V. The third such fall came at 18.77 us, between two resets, most likely a neighbour's reset kicking the slowly rising `pd0` back across the level, as in the scan run. The reset gate rose at 8.3 us, near 14.6 us and at 21.0 us, so that fall was not a reset.
 - Fix: the deck takes each reset from the rise of the pixel's reset gate through half supply, and finds the first cycle at 0.25 V from `pd0` rising through 0.22 V. The same run then gave 6.316 us and 4.852 uA at tt (4.822 uA before), and unchanged figures at fast.
 - Run: `signoff sim signoff/pucsunspike.toml supply --corner tt,fast -j 2`.
+
+## The firing latch's clear through its starved sink
+
+- Failed: with `xfire_nc` taken to `fire_low`, so that the clear sank through the starved `xfire_nb` and the crowbar against the set chain was bounded at 170 nA, the scattered supply deck gave 6.63 uA at fast against 4.96 uA. A single pixel at 1 nA (the `pixel_mc` deck at fast, nominal sample) drew 1.163 uA against 0.980 uA with the clear to ground.
+- Cause: the starved clear pulls `spike` down at 170 nA, so `spike` crosses the trip of its minimum inverter slowly, and that inverter's crowbar costs far more than the latch's crowbar saved. We did not meter it further.
+- Fix: the clear goes straight to ground again. `xfire_pr` is back at L 2 um, since L 4 um had raised the latch's charge (note above).
+- Result with both branches of this work merged (counted bias fingers, drawn comparator fingers, the supply trims, `xfire_pr` at L 2 um), extracted array: supply 4.956 uA at fast, delay 0.489 us at slow, request low 578 ns to 661 ns at slow and 395 ns to 468 ns at fast, 348 ns to 403 ns at ff, 1.62 V, 70 C, pairing 0 everywhere. The 4.956 uA meets the 5 uA row with a 0.9% margin, and the 5% margin stays open in `signoff/pending`. The counted bias fingers lift the line pull-ups by 3% at ff, which takes back part of the supply trim.
+- Run: `signoff sim signoff/pucsunspike.toml supply --corner fast`, `signoff sim signoff/pucsunspike.toml pixel --corner slow,fast -j 3`, and the `pixel_mc` deck written by `signoff sim signoff/pucsunspike.toml pixel_mc --corner fast --samples 0`, rerun with the supply current saved, outside the tree.
+
+## KLU for the array runs
+
+- Found: over the first 3 us of `array` at tt, KLU took 22.1 s of CPU against 25.0 s for the default solver with the same 1932 time points, and halved the factor time (2.1 s against 4.4 s). Over 11 us, edges of 5 ns and 6 ns instead of 3 ns saved under 6%, and the 6 ns clock ran the co-simulated readout backwards once.
+- Fix: `array` and `array_scan` set `.option klu`. The clock keeps its 3 ns edges.
+- Run: copies of the deck that `signoff sim signoff/pucsunspike.toml array --corner tt` writes, cut to 3 us and 11 us with `rusage all`, outside the tree.
+
+## Power-up with the external reset low
+
+The `powerup` bench ramps the supply from 0 V over 20 us with the external reset low and no initial conditions, with every pixel at the 10 pA background and pixel 5 at 1 nA, on the extracted array. The lines sit low until the pull-ups' bias comes up, so the bench counts the dark lines that are low or pulse from 1 us after the last dark line has first risen. On the circuit before the supply trims, no dark line moved at tt, slow or fast, the lines came up at 24.3 us, 30.9 us and 18.7 us, and the lit pixel ran at 107.5 kHz, 107.0 kHz and 107.7 kHz (`signoff sim signoff/pucsunspike.toml powerup --corner tt`, and likewise at slow and fast). The bias comes up 10 us after the supply at slow, so a fixed window from 30 us would have counted lines that the pull-ups had not yet lifted.
