@@ -13,7 +13,7 @@ build/readout_cosim.vvp: rtl/readout_cosim.sv rtl/readout.sv
 
 sim: all layout
 	@echo "Running the array bench (benches/array.sp) at tt on the extracted array with the"
-	@echo "co-simulated readout. It prints nothing until it ends, after about 11 minutes."
+	@echo "co-simulated readout. It prints nothing until it ends, after about 9 minutes."
 	$(SIGNOFF) sim signoff/pucsunspike.toml array --corner tt
 
 test:

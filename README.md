@@ -18,35 +18,38 @@ pucsunspike is a 4 by 4 array of self-resetting spiking pixels for the digital s
 
 ## Results
 
-The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`) run the schematic pixel with the extracted wiring capacitance of its nets as bench capacitors. Every figure below is from the `signoff run` inside `.ci/run` on a fresh clone of this tree, which passed in 37 min 42 s wall (11,713 s CPU) on 8 cores.
+The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `powerup`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`) run the schematic pixel, written as its drawn fingers, with the extracted wiring capacitance of every net and the couplings over 1 fF as bench capacitors. Every figure below is from the `signoff run` inside `.ci/run` on a fresh clone of this tree at commit 7804f06, which passed in 20 min 49 s wall (7,941 s CPU) on 8 cores.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| spike rate at 1 nA, VTH 0.25 V (kHz, extracted) | at least 90 | 107.8 | 107.2 | 108.0 |
-| threshold crossing to request edge (us, extracted) | at most 0.5 | 0.380 | 0.467 | 0.287 |
-| request low time at 1 nA, 100 pA and 10 pA (ns, extracted) | 250 to 1000 | 442 to 511 | 530 to 603 | 346 to 408 |
+| spike rate at 1 nA, VTH 0.25 V (kHz, extracted) | at least 90 | 107.0 | 106.5 | 107.2 |
+| threshold crossing to request edge (us, extracted) | at most 0.5 | 0.403 | 0.489 | 0.309 |
+| request low time at 1 nA, 100 pA and 10 pA (ns, extracted) | 250 to 1000 | 496 to 576 | 578 to 661 | 395 to 468 |
 | resets without one request, or requests without a reset (extracted) | 0 | 0 | 0 | 0 |
-| `pd` after reset (mV, extracted) | budget -60 | -8.2 | -10.3 | -7.1 |
-| rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | 0.984 | 0.988 | 0.867 |
-| rate per unit current at 1 nA over 100 pA | 0.8 to 1.2 | 0.953 | 0.946 | 0.971 |
-| relative sigma of the 1 nA rate, 30 samples | at most 0.03 | 0.0163 | 0.0160 | 0.0167 |
-| relative sigma of the 10 pA rate, 30 samples (stretch) | at most 0.12 | 0.0189 | 0.0188 | 0.0344 |
+| `pd` after reset (mV, extracted) | budget -60 | -9.9 | -12.6 | -8.2 |
+| rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | 0.986 | 0.987 | 0.867 |
+| rate per unit current at 1 nA over 100 pA | 0.8 to 1.2 | 0.949 | 0.942 | 0.967 |
+| relative sigma of the 1 nA rate, 30 samples | at most 0.03 | 0.0142 | 0.0139 | 0.0146 |
+| relative sigma of the 10 pA rate, 30 samples (stretch) | at most 0.12 | 0.0169 | 0.0169 | 0.0242 |
 | pairing errors in every mismatch sample | 0 | 0 | 0 | 0 |
-| array supply at 1.8 V, 27 C, by process (uA, extracted) | at most 5 | 4.04 | 3.61 | 4.70 |
+| array supply at 1.8 V, 27 C, pixels lit at scattered phases (uA, extracted) | at most 5 | 4.32 | 3.88 | 4.96 |
+| the same at VTH 0.15 V (uA, extracted, printed only) | | 4.89 | 4.37 | 5.63 |
+| the same with the external reset high (uA, extracted, printed only) | | 2.96 | 2.66 | 3.41 |
+| dark lines active after power-up with reset low (extracted) | 0 | 0 | 0 | 0 |
 | spot run errors, 500 cycles (extracted) | 0 | 0 | 0 | 0 |
 | scan run errors, every pixel in turn (extracted) | 0 | 0 | 0 | 0 |
-| bias current error after a 1 ms ramp (%) | at most 5 | 0.007 | 0.016 | 0.007 |
+| bias current error after a 1 ms ramp (%) | at most 5 | 0.007 | 0.014 | 0.007 |
 
-At ff, 1.62 V, 70 C the request low time is 301.6 ns to 348.8 ns with no pairing error. The spot run reported addresses 5 and 6 four times each and 9 and 10 five times each, with no other address, at every corner; it counted 1 collision at tt, 2 at slow and none at fast. Every row of the built parts is met. The request width is sized for 300 ns to 600 ns, and at the slow corner the 10 pA pixel's row line stays low for 603.0 ns, so that aim stands in signoff/pending after three recorded attempts. The two passive crossings (signoff/crossings.toml, 394.7 ns to 545.7 ns) and the drawn array on its own (signoff/pixel_array.toml, DRC and LVS clean, 106.9 kHz to 107.5 kHz over the three corners) are recorded in doc/crossings.md and below.
+The slow and fast supply figures are at their corners' process and passives, at 1.8 V and 27 C. At ff, 1.62 V, 70 C the request low time is 347.7 ns to 403.2 ns with no pairing error. The spot run reported addresses 5 and 6 four times each and 9 and 10 five times each, with no other address, at every corner; it counted 1 collision at tt and fast and 2 at slow. In the power-up run the dark lines came up at 22.2 us, 26.7 us and 17.9 us after a 20 us ramp, and the lit pixel then ran at 107.0 kHz, 106.5 kHz and 107.2 kHz. Every row of the built parts is met. Two aims are not, and stand in signoff/pending after three recorded attempts each: the supply is sized for 4.75 uA at fast (5% under the row) and draws 4.96 uA, and the request width is sized for 300 ns to 600 ns and reaches 661.2 ns at slow since each line has two pull-ups. The two passive crossings (signoff/crossings.toml, request low 426.1 ns to 625.6 ns, bias start-up error at most 0.010%) and the drawn array on its own (signoff/pixel_array.toml, DRC and LVS clean, 106.4 kHz to 107.2 kHz over the three corners) are recorded in doc/crossings.md and below.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| `comparator` | cells/comparator.spice | PMOS-input five-transistor OTA in weak inversion, `pd` on the diode side, and a current-starved inverter that trips between about 0.45 V (fast) and 0.7 V (slow) |
-| `pixel` | cells/pixel.spice | comparator, a firing latch that alone reads it, NOR with reset gate driver, thick-oxide reset nfet, a request latch with a switched and cascoded ramp, read by an inverter, that sets the request width, and two open-drain request nfets |
-| `pixel_array` | cells/pixel_array.spice, layout/pixel_array.py | 16 pixels, pixel (r, c) on `pd{4r+c}`, and three pull-up units on each request line. This is the drawn core |
-| `bias` | cells/bias.spice | beta multiplier with K of 8 and a res_high_po resistor, start-up, and one diode reference for each bias line |
+| `comparator` | cells/comparator.spice | PMOS-input five-transistor OTA in weak inversion, `pd` on the diode side, its pair and mirror written as their drawn W 1 um fingers, and a current-starved inverter that trips between about 0.45 V (fast) and 0.7 V (slow) |
+| `pixel` | cells/pixel.spice | comparator, a firing latch that alone reads it, NOR with a reset gate driver whose starved sink is switched off while the gate is driven, thick-oxide reset nfet, a request latch with a switched and cascoded ramp, read by an inverter, that sets the request width, and two open-drain request nfets |
+| `pixel_array` | cells/pixel_array.spice, layout/pixel_array.py | 16 pixels, pixel (r, c) on `pd{4r+c}`, and two pull-up units on each request line. This is the drawn core |
+| `bias` | cells/bias.spice | beta multiplier with K of 8 and a res_high_po resistor, its units written as W 2 um fingers so that a half unit is one finger of the same bin, start-up, and one diode reference for each bias line, made of the devices that mirror it |
 | `sunspike` | cells/sunspike.spice | top level: `pixel_array` and `bias` |
 | `readout` | rtl/readout.sv | two-flop synchronisers, the event rule, masking of stuck lines and a saturating collision counter |
 
@@ -54,7 +57,7 @@ The photodiode is a bench model (benches/photodiode.spice): a current source, 25
 
 ## Layout
 
-`make layout` runs layout/pixel_array.py, which reads `pixel`, `comparator` and `pixel_array` from the cell files and draws them with klayout.db on the kit's layers. Each pixel has an NMOS row and a PMOS row with a routing channel between them, and every pixel is drawn the same way round. The OTA input pair is interdigitated with dummies in its own n-well tied to its common source, and the NMOS mirror is drawn the same way. In both, the inner device's two fingers share one drain. The comparator's starved inverter is drawn in the channel right above the mirror, so one straight metal 2 line joins the mirror's drain, the inverter's gate and the pair's drain (1.65 fF of wiring on the OTA output). Each row line has a ground line in the outermost free track on both sides, so that a request does not kick the bias lines beside it. The pixel is 88.1 um by 34.9 um and the array with its pull-ups is 375.2 um by 147.6 um (55,377 um2), as printed by `make layout`. The picture below was written by `$PYTHON_EXE layout/pixel_array.py --png doc/pixel_array.png`.
+`make layout` runs layout/pixel_array.py, which reads `pixel`, `comparator` and `pixel_array` from the cell files and draws them with klayout.db on the kit's layers. Each pixel has an NMOS row and a PMOS row with a routing channel between them, and every pixel is drawn the same way round. The OTA input pair is interdigitated with dummies in its own n-well tied to its common source, and the NMOS mirror is drawn the same way. In both, the inner device's two fingers share one drain. The comparator's starved inverter is drawn in the channel right above the mirror, so one straight metal 2 line joins the mirror's drain, the inverter's gate and the pair's drain (1.6 fF of wiring on the OTA output). Each row line has a ground line in the outermost free track on both sides, so that a request does not kick the bias lines beside it. The pixel is 89.7 um by 37.7 um and the array with its pull-ups is 379.7 um by 158.8 um (60,297 um2), as printed by `make layout`. The picture below was written by `$PYTHON_EXE layout/pixel_array.py --png doc/pixel_array.png`.
 
 ![pixel array](doc/pixel_array.png)
 
@@ -69,4 +72,4 @@ make sim        # the whole array at the typical corner, with the reported addre
 .ci/run         # installs what it needs, then runs the tests and signoff (make check)
 ```
 
-`make` builds the co-simulated readout, `make layout` draws the array into build/gds/pixel_array.gds, `make test` runs the measurement tests alone, and `make check` runs them and then `signoff run` on each configuration in signoff/: the main one (signoff/pucsunspike.toml), the drawn array on its own with DRC and LVS (signoff/pixel_array.toml) and the two passive crossings (signoff/crossings.toml).
+`make sim` runs one bench on one core and prints nothing until it ends, after about 9 minutes (its run took 511 s in the CI run above, with every core busy). `make` builds the co-simulated readout, `make layout` draws the array into build/gds/pixel_array.gds, `make test` runs the measurement tests alone, and `make check` runs them and then `signoff run` on each configuration in signoff/, side by side, each into its own log under build/check, which is printed whole once all have ended: the main one (signoff/pucsunspike.toml), the drawn array on its own with DRC and LVS (signoff/pixel_array.toml) and the two passive crossings (signoff/crossings.toml).

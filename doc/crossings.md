@@ -8,49 +8,36 @@ The pixel's request width is a ramp current into a MOS gate capacitance. The ram
 | fast, hot, low supply | ff | 1.62 V | 70 C | low | corner `fast` of signoff/pucsunspike.toml with `--at vdd=1.62 --at temp=70` |
 | fast, hot, passives slow | ff | 1.98 V | 70 C | high | corner `fast_hot_passives_slow` in signoff/crossings.toml |
 
-The two passive crossings can't be reached with `at`, which varies only supply, temperature and parameters, so they are corners of their own configuration. It holds the `pixel` bench with two rows, request_low (`pixel.req_low_ns`, 250 ns to 1000 ns) and pairing (`pixel.pairing_errors`, at most 0), and the `startup` bench for `signoff sim`. The fast, hot, low-supply crossing shares the fast corner's passives and is kept as rows of the main configuration.
+The two passive crossings can't be reached with `at`, which varies only supply, temperature and parameters, so they are corners of their own configuration. It holds the `pixel` bench with two rows, request_low (`pixel.req_low_ns`, 250 ns to 1000 ns) and pairing (`pixel.pairing_errors`, at most 0), and the `startup` bench with the bias_startup row (`startup.iref_error_pct`, at most 5%). The fast, hot, low-supply crossing shares the fast corner's passives and is kept as rows of the main configuration.
 
-The pixel figures are from the extracted array, the bias figures from the schematic. Each pixel run takes about three minutes on one core.
+The pixel figures are from the extracted array, the bias figures from the bias cell's schematic with the extracted array as its load.
 
 ## Results
 
+Every figure here is from the CI run of commit 7804f06 on a fresh clone (`signoff run signoff/crossings.toml`, which ended SIGNOFF PASS, and the rows with `at` of `signoff run signoff/pucsunspike.toml`).
+
 ### Pixel (`pixel` bench)
 
-Pixel 5 is lit at 1 nA, pixel 10 at 100 pA and pixel 15 at 10 pA, each starting 20 mV below VTH. The pixel array is the extracted layout. The two passive crossings come from `signoff run signoff/crossings.toml`, which ended SIGNOFF PASS. The fast, hot, low-supply figures come from the rows request_low_hot_low_supply and pairing_hot_low_supply of the main `signoff run`, listed in the README.
-
-| Figure | Unit | slow, cold, passives fast | fast, hot, passives slow |
-|---|---|---|---|
-| pixel.rate_khz | kHz | 107.9 | 107.7 |
-| pixel.delay_us | us | 0.385 | 0.3493 |
-| pixel.pd_reset_mv | mV | -13.28 | -4.569 |
-| pixel.req_low_1n_ns | ns | 394.7 | 464.4 |
-| pixel.req_low_100p_ns | ns | 398.5 | 478.5 |
-| pixel.req_low_10p_ns | ns | 399.9 | 478.5 |
-| pixel.req_low_ns, least and greatest | ns | 394.7 and 445.6 | 464.4 and 545.7 |
-| pixel.pairing_errors | | 0 | 0 |
-
-Both rows are met at both crossings, and every request there is within the 300 ns to 600 ns that the width is sized for. At the fast, hot, low-supply crossing the widths are 301.6 ns to 348.8 ns. The top of that range is missed at the slow corner itself, by 3 ns on the row line (see signoff/pending). Before the ramp cascode, the shielded row lines and the `vbp_pu` capacitor (see doc/design_notes.md) they were 281 ns at the fast, hot, low-supply crossing, and at fast, hot, passives slow a 100 pA request that started 0.2 us after the 10 pA pixel's was 622.5 ns. The delay meets 0.5 us at both crossings.
-
-### Bias (`startup` bench)
-
-These were run with the bias cell and pixel as they now stand, with `signoff sim` (commands below).
+Pixel 5 is lit at 1 nA, pixel 10 at 100 pA and pixel 15 at 10 pA, each starting 20 mV below VTH.
 
 | Figure | Unit | slow, cold, passives fast | fast, hot, low supply | fast, hot, passives slow |
 |---|---|---|---|---|
-| startup.iref_error_pct | % | 0.012 | 0.0066 | 0.0093 |
-| startup.tail_na | nA | 174.18 | 203.75 | 164.02 |
+| pixel.rate_khz | kHz | 107.0 | 107.3 | 107.0 |
+| pixel.delay_us | us | 0.405 | 0.332 | 0.375 |
+| pixel.pd_reset_mv | mV | -16.1 | -12.5 | -5.0 |
+| pixel.req_low_ns, least and greatest | ns | 426.1 and 487.0 | 347.7 and 403.2 | 547.1 and 625.6 |
+| pixel.pairing_errors | | 0 | 0 | 0 |
 
-### Commands
+Both rows are met at every crossing. The longest request, 625.6 ns at fast, hot, passives slow, is above the 600 ns that the width is sized for, as is the slow corner's 661.2 ns, since each line has two pull-ups (see signoff/pending).
 
-Every command was run from the project root.
+### Bias (`startup` bench)
 
-| Block | Crossing | Command |
-|---|---|---|
-| pixel, pixel_array | both passive crossings | `signoff run signoff/crossings.toml` |
-| pixel, pixel_array | fast, hot, low supply | `signoff run signoff/pucsunspike.toml` (rows with `at`) |
-| bias | slow, cold, passives fast | `signoff sim signoff/crossings.toml startup --corner slow_cold_passives_fast` |
-| bias | fast, hot, low supply | `signoff sim signoff/pucsunspike.toml startup --corner fast --at vdd=1.62 --at temp=70` |
-| bias | fast, hot, passives slow | `signoff sim signoff/crossings.toml startup --corner fast_hot_passives_slow` |
+| Figure | Unit | slow, cold, passives fast | fast, hot, passives slow |
+|---|---|---|---|
+| startup.iref_error_pct | % | 0.0102 | 0.0091 |
+| startup.tail_na | nA | 164.2 | 154.4 |
+
+The bias start-up at fast, hot, low supply was last run before the bias cell's units became W 2 um fingers, and gave 0.0066% (`signoff sim signoff/pucsunspike.toml startup --corner fast --at vdd=1.62 --at temp=70`). It was not rerun.
 
 ## Mended at a crossing
 
@@ -64,6 +51,6 @@ The precharge is now starved at 20 nA from `vbp_s`, so `end` stays high for abou
 
 ## Runs not made
 
-- The bias start-up was run on the bias schematic with `signoff sim`, because it has no row in signoff/crossings.toml.
-- Only the shortest bench of each analog block was run. `linearity`, `pixel_mc`, `supply`, `array` and `array_scan` were not run at any crossing, and no mismatch sample was run there.
+- The bias start-up at fast, hot, low supply was not rerun on the present bias cell.
+- Only the shortest bench of each analog block was run. `linearity`, `pixel_mc`, `supply`, `powerup`, `array` and `array_scan` were not run at any crossing, and no mismatch sample was run there.
 - The readout was not run at the crossings. Its logic simulation has no process corner, and its flow times its own slow and fast corners.
