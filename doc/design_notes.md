@@ -324,7 +324,7 @@ We metered one lit pixel of the extracted array (pixel 5, row 1, column 1, at 1 
 - Fix, in two steps, each on the extracted array:
   - The second device of the `vbp` reference is 20% shorter than the tail (L 1.6 um, 1.8 um before), so the tails fall from 191 nA to 179 nA at ff. The reset gate's sink got a switch below it (next note), and `xfire_pb` was tried at L 4 um. The supply was 4.990 uA at fast, and the delay at slow 0.4845 us. `xfire_pb` at L 4 saved only 12 fC a spike, because the crowbar flows mostly through the latch's own feedback device, so it went back to the minimum.
   - `xfire_pr` and `xbusy_pr` at L 4 um (L 2 before), meant to limit the current that the clear devices fight, and two pull-ups on each line instead of three, so each line is held at about 0.17 uA. The supply became 4.885 uA at fast.
-- The metered pixel after the second step (same method as the note above, ff, 1.8 V, 27 C, VTH 0.25 V) shows that the pull-ups did the work: the two lines took 266 fC a spike (342 fC after the first step). The request latch went from 103 fC to 95 fC, but the firing latch rose from 187 fC to 211 fC. So its crowbar is not set by `xfire_pr`, most likely because `spike` now moves more slowly through the trip of `xspike_p`. `xfire_pr` can go back to L 2 um, which also gives back part of the delay at slow. That change has not been simulated yet.
+- The metered pixel after the second step (same method as the note above, ff, 1.8 V, 27 C, VTH 0.25 V) shows that the pull-ups did the work: the two lines took 266 fC a spike (342 fC after the first step). The request latch went from 103 fC to 95 fC, but the firing latch rose from 187 fC to 211 fC. So its crowbar is not set by `xfire_pr`, most likely because `spike` now moves more slowly through the trip of `xspike_p`. `xfire_pr` went back to L 2 um afterwards (see "The firing latch's clear through its starved sink").
 - Result on the extracted array, scattered deck:
 
 | Figure | tt | slow | fast |
