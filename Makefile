@@ -5,11 +5,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim check test clean
 
-all: build/readout_cosim.vvp
+all: build/readout_cosim.vvp build/pixel.osdi
 
 build/readout_cosim.vvp: rtl/readout_cosim.sv rtl/readout.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+build/pixel.osdi: models/pixel.va
+	mkdir -p build
+	openvaf $< -o $@
 
 sim: all layout
 	@echo "Running the array bench (benches/array.sp) at tt on the extracted array with the"
