@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test clean
+.PHONY: all sim check test clean noise spike
 
 all: build/readout_cosim.vvp build/pixel.osdi
 
@@ -50,3 +50,13 @@ layout:
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# Outside CI. Each prints or writes what the datasheet quotes.
+
+noise:
+	for corner in tt slow fast; do $(SIGNOFF) sim signoff/pucsunspike.toml noise --corner $$corner || exit 1; done
+
+spike: all layout
+	$(SIGNOFF) sim signoff/pucsunspike.toml pixel --corner tt
+	$(PYTHON) plots/spike.py build/signoff/pucsunspike.sim.pixel/spec/pixel/tt/pixel.dat doc/spike.png

@@ -7,7 +7,7 @@ import numpy as np
 from meas import MeasureError
 
 
-def load(path):
+def load(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -30,17 +30,22 @@ def load(path):
         rows.append(values)
     data = np.array(rows)
     columns = {name: data[:, index] for index, name in enumerate(names)}
-    time = columns.get("time")
-    if time is None:
-        raise MeasureError(f"{path}: no time column")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    sweep = columns.get(scale)
+    if sweep is None:
+        raise MeasureError(f"{path}: no {scale} column")
+    if np.any(np.diff(sweep) < 0):
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return columns
 
 
 def load_run(name):
     """A wrdata file from the run folder, $SIGNOFF_DIR or else the current folder."""
     return load(Path(os.environ.get("SIGNOFF_DIR", ".")) / name)
+
+
+def load_run_sweep(name):
+    """A wrdata file of a frequency sweep from the run folder."""
+    return load(Path(os.environ.get("SIGNOFF_DIR", ".")) / name, scale="frequency")
 
 
 def crossings(t, v, level, edge):
