@@ -50,3 +50,10 @@ layout:
 
 clean:
 	rm -rf build
+
+# SUN SPOT RECORD
+# Outside CI. benches/spot.py writes doc/spot.png and build/spot/spot_table.md,
+# whose table doc/spot.md records.
+.PHONY: spot
+spot: build/pixel.osdi build/readout_cosim.vvp build/model/pixel_tt.spice
+	$(PYTHON) benches/spot.py
