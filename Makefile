@@ -60,3 +60,10 @@ noise:
 spike: all layout
 	$(SIGNOFF) sim signoff/pucsunspike.toml pixel --corner tt
 	$(PYTHON) plots/spike.py build/signoff/pucsunspike.sim.pixel/spec/pixel/tt/pixel.dat doc/spike.png
+
+# SUN SPOT RECORD
+# Outside CI. benches/spot.py writes doc/spot.png and build/spot/spot_table.md,
+# whose table doc/spot.md records.
+.PHONY: spot
+spot: build/pixel.osdi build/readout_cosim.vvp build/model/pixel_tt.spice
+	$(PYTHON) benches/spot.py
