@@ -46,3 +46,16 @@ layout:
 
 clean:
 	rm -rf build
+
+# READOUT LOGIC
+# The same scripts that the command benches in signoff/pucsunspike.toml run.
+.PHONY: readout-bench readout-reset readout-flow
+
+readout-bench:
+	benches/icarus_bench.sh readout_bench failures
+
+readout-reset:
+	benches/icarus_bench.sh readout_reset unknowns
+
+readout-flow:
+	flow/readout_flow.sh

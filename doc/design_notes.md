@@ -368,3 +368,33 @@ We metered one lit pixel of the extracted array (pixel 5, row 1, column 1, at 1 
 ## Power-up with the external reset low
 
 The `powerup` bench ramps the supply from 0 V over 20 us with the external reset low and no initial conditions, with every pixel at the 10 pA background and pixel 5 at 1 nA, on the extracted array. The lines sit low until the pull-ups' bias comes up, so the bench counts the dark lines that are low or pulse from 1 us after the last dark line has first risen. On the circuit before the supply trims, no dark line moved at tt, slow or fast, the lines came up at 24.3 us, 30.9 us and 18.7 us, and the lit pixel ran at 107.5 kHz, 107.0 kHz and 107.7 kHz (`signoff sim signoff/pucsunspike.toml powerup --corner tt`, and likewise at slow and fast). The bias comes up 10 us after the supply at slow, so a fixed window from 30 us would have counted lines that the pull-ups had not yet lifted.
+
+## Readout bench, reset test and flow
+
+The readout has three command benches with no corners, each run with `signoff sim signoff/pucsunspike.toml NAME` or its make target (`readout-bench`, `readout-reset`, `readout-flow`).
+
+The self-checking bench (benches/readout_bench.sv) drives a model of the eight open-drain lines, in which a pixel (r, c) pulls `row_n[r]` and `col_n[c]` low for its request width with the two edges up to 50 ns apart. Each case compares the addresses emitted with the list that the event rule gives, and the rise of the collision count with its expected value, and fails on any unknown output bit outside the window below or on a count that falls without a reset.
+
+| Case | Stimulus | Expected |
+|---|---|---|
+| `lone_same_pixel_107khz` | pixel (2, 1) 12 times at 107 kHz, 300 ns to 630 ns | 12 events, no collision |
+| `lone_every_address` | each pixel once, 250 ns to 1 us, skews of -50 ns to 50 ns | the 16 addresses in order |
+| `overlap_*` | two requests overlapping for about 300 ns, in both orders and on a shared row | both addresses, the later one after the collision, one collision each |
+| `unknown_at_row_fall`, `unknown_at_column_rise`, `unknown_on_idle_line` | one line X for one clock across a sampling edge | the one address, no other, at most one collision on the idle line |
+| `mask_boundary_20_samples`, `_21_samples` | a row alone low for exactly 20 and 21 samples | no collision, then one |
+| `stuck_row_other_pixels`, `stuck_column_other_pixels` | a line held low for 11 us or 14 us while other pixels request | the other pixels reported, one collision |
+| `reset_mid_burst` | `rst_n` low for about 0.9 us while a pixel is low, after a collision | outputs zero at once and throughout, the next requests reported, count 1 |
+| `collisions_saturate` | pairs up to 254, then a pixel held low so that its row and column are masked on one clock, then 5 more pairs | 254, then 255, and 255 at the end |
+
+An X sampled at one edge reaches the second synchroniser stage at the next edge and the rule's previous sample at the one after. The bench therefore lets the outputs be unknown when they are loaded at the second and third edges after that sampling edge, and at no other. In `unknown_on_idle_line` `event_valid` is X at both of those edges and the address goes out at the fourth, so a check that allowed only the second edge would fail there by one clock. In silicon the sample resolves to 0 or 1 and the address goes out once, at the third or the fourth edge.
+
+The reset test (benches/readout_reset.sv) holds every input at X with no clock, asserts `rst_n`, starts the clock with the lines still X for three clocks, releases the reset, and sends one lone request and one overlapping pair. It reads every output once as the reset is asserted, before the clock starts, and then at each of 400 clocks.
+
+The flow (flow/readout_flow.sh) runs the stock ORFS flow on sky130hd at 10 MHz with two threads into the run folder, then the flow's KLayout DRC on one thread, and reads the slack from the final database with its extracted parasitics. The slow corner is ss at 1.60 V and -40 C and the fast corner ff at 1.95 V and 100 C, because at these supplies the cold slow library and the hot fast library are the extremes. The request lines and `rst_n` are asynchronous, so they have a 10 ns bound with no hold check, and that bound is the worst setup path. The worst hold path at both corners is the removal check of the synchronised reset at a stuck-line counter.
+
+| Corner | Setup slack | Hold slack |
+|---|---|---|
+| slow (ss, 1.60 V, -40 C) | 9.370 ns | 0.114 ns |
+| fast (ff, 1.95 V, 100 C) | 9.832 ns | 0.085 ns |
+
+Routing, antenna and KLayout DRC violations are all 0. The flow has 315 cells after synthesis (86 flip-flops) and took 3 min 32 s of wall time and 4 min 49 s of CPU in `signoff sim signoff/pucsunspike.toml readout_flow`, most of it in pin access, which global and detailed routing each run for 45 s to 50 s.
