@@ -67,3 +67,16 @@ spike: all layout
 .PHONY: spot
 spot: build/pixel.osdi build/readout_cosim.vvp build/model/pixel_tt.spice
 	$(PYTHON) benches/spot.py
+
+# READOUT LOGIC
+# The same scripts that the command benches in signoff/pucsunspike.toml run.
+.PHONY: readout-bench readout-reset readout-flow
+
+readout-bench:
+	benches/icarus_bench.sh readout_bench failures
+
+readout-reset:
+	benches/icarus_bench.sh readout_reset unknowns
+
+readout-flow:
+	flow/readout_flow.sh
