@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim check test clean
+.PHONY: all sim check test clean model sweeps
 
 all: build/readout_cosim.vvp build/pixel.osdi
 
@@ -43,6 +43,26 @@ check: all layout test
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# MODEL FITS
+# Each card comes from the model bench's run at its corner. The run's header, netlist and
+# simulator settings are kept beside it for the sweeps.
+MODEL_SOURCES := benches/model.py meas/model.py benches/single_pixel.spice benches/photodiode.spice \
+	cells/pixel.spice cells/comparator.spice cells/bias.spice
+
+build/model/pixel_%.spice: $(MODEL_SOURCES) build/pixel.osdi
+	rm -rf build/model/$*
+	mkdir -p build/model/$*
+	$(SIGNOFF) sim signoff/pucsunspike.toml model --corner $* --out build/signoff/model_$*
+	cp build/signoff/model_$*/spec/model/$*/header.spice build/signoff/model_$*/spec/model/$*/cells.spice \
+		build/signoff/model_$*/spice/.spiceinit build/model/$*/
+	cp build/signoff/model_$*/spec/model/$*/pixel_fit.spice $@
+
+model: build/model/pixel_tt.spice build/model/pixel_slow.spice build/model/pixel_fast.spice
+
+# Outside CI. The transistor points take about two minutes on two cores.
+sweeps: build/model/pixel_tt.spice build/model/pixel_fast.spice
+	$(PYTHON) benches/model_sweeps.py
 
 .PHONY: layout
 layout:

@@ -368,3 +368,17 @@ We metered one lit pixel of the extracted array (pixel 5, row 1, column 1, at 1 
 ## Power-up with the external reset low
 
 The `powerup` bench ramps the supply from 0 V over 20 us with the external reset low and no initial conditions, with every pixel at the 10 pA background and pixel 5 at 1 nA, on the extracted array. The lines sit low until the pull-ups' bias comes up, so the bench counts the dark lines that are low or pulse from 1 us after the last dark line has first risen. On the circuit before the supply trims, no dark line moved at tt, slow or fast, the lines came up at 24.3 us, 30.9 us and 18.7 us, and the lit pixel ran at 107.5 kHz, 107.0 kHz and 107.7 kHz (`signoff sim signoff/pucsunspike.toml powerup --corner tt`, and likewise at slow and fast). The bias comes up 10 us after the supply at slow, so a fixed window from 30 us would have counted lines that the pull-ups had not yet lifted.
+
+## The model's firing edge at the fast corner
+
+- Failed: the first `model` bench read the comparator output at half supply. At fast it found no firing after the external reset, because `fire_n` turned back at 1.008 V, just above the 0.99 V half supply, while the pixel reset normally.
+- Cause: the firing latch sets well before the comparator output reaches half supply, and the reset then pulls `pd` down and releases the comparator. The comparator output never completes its swing in the pixel.
+- Fix: the comparator's trip, its delay and the pixel's first firing are read where `fire_n` falls through 90% of the supply, and the latch delay from there to the reset gate's rise is measured on the pixel and added to the comparator delay. The bench then gave a rate error of 1.49% at fast, 1.06% at tt and 0.71% at slow.
+- Run: `signoff sim signoff/pucsunspike.toml model --corner fast`, with the waveforms of its `release` deck.
+
+## A weak vbp_s makes the pixel reset more than once a firing
+
+- Found: with the `vbp_s` reference nfet at L 20 um instead of 2 um (the planted fault vbp_s_reference_long), the pixel reset `pd` three times in each firing at tt, with one request, and the schematic rate fell from 109.1 kHz to 91.7 kHz. With one `vbp_s` diode at W 20 um instead of two at W 2 um, so about a fifth of the current, the rate fell to 97.95 kHz at tt and 100.2 kHz at fast, and held at slow.
+- Cause: the comparator output recovers through the starved pull-up on `vbp_s`. When it is still low as the latch clear ends, the latch sets again. At tt the output recovers about 150 ns after the firing and the clear ends about 360 ns after it.
+- Fix: none. The nominal bias holds, and the `model` bench reads this failure as a rate error.
+- Run: `signoff sim signoff/pucsunspike.toml model --corner tt`, and likewise at slow and fast, in copies of the tree with each change, with the free-running deck rerun to save the gate and the comparator output.
