@@ -398,3 +398,17 @@ The flow (flow/readout_flow.sh) runs the stock ORFS flow on sky130hd at 10 MHz w
 | fast (ff, 1.95 V, 100 C) | 9.832 ns | 0.085 ns |
 
 Routing, antenna and KLayout DRC violations are all 0. The flow has 315 cells after synthesis (86 flip-flops) and took 3 min 32 s of wall time and 4 min 49 s of CPU in `signoff sim signoff/pucsunspike.toml readout_flow`, most of it in pin access, which global and detailed routing each run for 45 s to 50 s.
+
+## The model's firing edge at the fast corner
+
+- Failed: the first `model` bench read the comparator output at half supply. At fast it found no firing after the external reset, because `fire_n` turned back at 1.008 V, just above the 0.99 V half supply, while the pixel reset normally.
+- Cause: the firing latch sets well before the comparator output reaches half supply, and the reset then pulls `pd` down and releases the comparator. The comparator output never completes its swing in the pixel.
+- Fix: the comparator's trip, its delay and the pixel's first firing are read where `fire_n` falls through 90% of the supply, and the latch delay from there to the reset gate's rise is measured on the pixel and added to the comparator delay. The bench then gave a rate error of 1.49% at fast, 1.06% at tt and 0.71% at slow.
+- Run: `signoff sim signoff/pucsunspike.toml model --corner fast`, with the waveforms of its `release` deck.
+
+## A weak vbp_s makes the pixel reset more than once a firing
+
+- Found: with the `vbp_s` reference nfet at L 20 um instead of 2 um (the planted fault vbp_s_reference_long), the pixel reset `pd` three times in each firing at tt, with one request, and the schematic rate fell from 109.1 kHz to 91.7 kHz. With one `vbp_s` diode at W 20 um instead of two at W 2 um, so about a fifth of the current, the rate fell to 97.95 kHz at tt and 100.2 kHz at fast, and held at slow.
+- Cause: the comparator output recovers through the starved pull-up on `vbp_s`. When it is still low as the latch clear ends, the latch sets again. At tt the output recovers about 150 ns after the firing and the clear ends about 360 ns after it.
+- Fix: none. The nominal bias holds, and the `model` bench reads this failure as a rate error.
+- Run: `signoff sim signoff/pucsunspike.toml model --corner tt`, and likewise at slow and fast, in copies of the tree with each change, with the free-running deck rerun to save the gate and the comparator output.
