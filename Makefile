@@ -84,9 +84,13 @@ spike: all layout
 # SUN SPOT RECORD
 # Outside CI. benches/spot.py writes doc/spot.png and build/spot/spot_table.md,
 # whose table doc/spot.md records.
-.PHONY: spot
+.PHONY: spot resolve
 spot: build/pixel.osdi build/readout_cosim.vvp build/model/pixel_tt.spice
 	$(PYTHON) benches/spot.py
+
+# The highest photocurrent whose events the readout resolves, on the model at tt.
+resolve: build/pixel.osdi build/readout_cosim.vvp build/model/pixel_tt.spice
+	$(PYTHON) benches/resolve.py
 
 # READOUT LOGIC
 # The same scripts that the command benches in signoff/pucsunspike.toml run.

@@ -46,6 +46,14 @@ PULL_UP = VDD / 0.17e-6
 LINE_CAP = 50e-15
 REPORT_WINDOW = 1.5e-6          # a report follows its request within this time
 
+# MISMATCH
+# Every pixel leaves the external reset at the same instant, so two pixels with equal
+# currents fire in step until mismatch pulls them apart, as it does in silicon. Each
+# model pixel gets its own Cpd, drawn with a fixed seed at the relative sigma of the
+# 1 nA rate on the schematic at tt (pixel_mc, 0.0142).
+MISMATCH = 0.0142
+SEED = 1
+
 
 def pixel_share(centre, row, column, sigma=SIGMA):
     """Fraction of a Gaussian spot at centre (row, column) that falls on pixel (row, column)."""
@@ -78,18 +86,41 @@ def pwl(levels, times):
     return " ".join(f"{time:.6g} {current:.6g}" for time, current in points)
 
 
+def pixel_models(model, count=16, sigma=MISMATCH, seed=SEED):
+    """One .model line a pixel, the fitted line with its cpd scaled by a fixed-seed draw."""
+    fields = model.split()
+    if fields[:3] != [".model", "pixel_fit", "spiking_pixel"]:
+        raise MeasureError("the fitted model line must start '.model pixel_fit spiking_pixel'")
+    found = [index for index, field in enumerate(fields) if field.lower().startswith("cpd=")]
+    if len(found) != 1:
+        raise MeasureError("the fitted model line must give cpd once")
+    value = fields[found[0]].split("=", 1)[1]
+    try:
+        cpd = float(value.lower().replace("f", "e-15"))
+    except ValueError:
+        raise MeasureError(f"cpd={value} is not a number") from None
+    draws = np.random.default_rng(seed).standard_normal(count)
+    lines = []
+    for address, draw in enumerate(draws):
+        fields[1] = f"pixel_{address}"
+        fields[found[0]] = f"cpd={cpd * (1 + sigma * draw):.6g}"
+        lines.append(" ".join(fields))
+    return lines
+
+
 def request_node(address):
     return f"v(n{address}#request)"
 
 
-def deck(path, stop, inner):
-    times = step_times(len(path))
-    currents = [spot_currents(centre) for centre in path]
+def deck(currents, stop, inner):
+    times = step_times(len(currents))
     lines = [
         "pucsunspike sun spot across the model array with the co-simulated readout",
         "",
         f".param vdd={VDD}",
-        f".include {MODEL}",
+        "",
+        "* MODEL PIXELS",
+        *pixel_models(MODEL.read_text().strip()),
         ".include readout_cosim.spice",
         "",
         "* SUPPLY, THRESHOLD AND RESETS",
@@ -122,7 +153,7 @@ def deck(path, stop, inner):
     for address in range(16):
         row, column = divmod(address, 4)
         levels = [step[address] for step in currents]
-        lines.append(f"N{address} pd{address} vth reset row_n{row} col_n{column} 0 pixel_fit")
+        lines.append(f"N{address} pd{address} vth reset row_n{row} col_n{column} 0 pixel_{address}")
         lines.append(f"iph{address} 0 pd{address} pwl({pwl(levels, times)})")
     lines += [
         "",
@@ -157,25 +188,25 @@ def deck(path, stop, inner):
     return "\n".join(lines) + "\n"
 
 
-def simulate(path, stop, inner):
-    RUN.mkdir(parents=True, exist_ok=True)
+def simulate(currents, stop, inner, run=RUN):
+    run.mkdir(parents=True, exist_ok=True)
     for needed in (MODEL, OSDI, READOUT, ROOT / "build/readout_cosim.vvp"):
         if not needed.is_file():
             raise MeasureError(f"{needed} is missing, run make first")
     model = MODEL.read_text().strip()
     if not model.startswith(".model pixel_fit spiking_pixel"):
         raise MeasureError(f"{MODEL} holds no pixel_fit model line")
-    (RUN / "readout_cosim.spice").write_text(READOUT.read_text().replace("$ROOT", str(ROOT)))
-    (RUN / "spot.sp").write_text(deck(path, stop, inner))
-    (RUN / "spot.dat").unlink(missing_ok=True)
+    (run / "readout_cosim.spice").write_text(READOUT.read_text().replace("$ROOT", str(ROOT)))
+    (run / "spot.sp").write_text(deck(currents, stop, inner))
+    (run / "spot.dat").unlink(missing_ok=True)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(RUN / "spot.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "spot.sp"], cwd=RUN, stdout=log, stderr=subprocess.STDOUT)
+    with open(run / "spot.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "spot.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see {RUN / 'spot.log'}")
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {run / 'spot.log'}")
     return model, cpu
 
 
@@ -302,7 +333,7 @@ def main():
 
     path = spot_path()[:options.positions]
     stop = step_times(len(path))[-1][1]
-    model, cpu = simulate(path, stop, options.inner)
+    model, cpu = simulate([spot_currents(centre) for centre in path], stop, options.inner)
     rows, reports, phantoms = measure(waveform.load(RUN / "spot.dat"), path)
 
     errors = [row["error"] for row in rows if row["error"] is not None]

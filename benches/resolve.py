@@ -1,0 +1,48 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import spot  # noqa: E402
+from meas import events, waveform  # noqa: E402
+
+# One pixel lit ever brighter on the dark array, through the readout. A request is
+# resolved when the readout reports it, which needs an idle sample before the next.
+PIXEL = 5
+CURRENTS = [1e-9, 2e-9, 3e-9, 5e-9, 7e-9, 10e-9, 20e-9, 50e-9]
+STEP_TIME = 60e-6
+RUN = ROOT / "build/resolve"
+
+
+def main():
+    spot.STEP_TIME = STEP_TIME
+    steps = [[spot.BACKGROUND] * 16 for _ in CURRENTS]
+    for step, current in zip(steps, CURRENTS):
+        step[PIXEL] = current
+    times = spot.step_times(len(steps))
+    model, cpu = spot.simulate(steps, times[-1][1], False, run=RUN)
+
+    columns = waveform.load(RUN / "spot.dat")
+    time = columns["time"]
+    level = 0.5 * spot.VDD
+    bits = [columns[f"v(addr{bit})"] for bit in (3, 2, 1, 0)]
+    reports = events.decode(time, spot.VDD - columns["v(clk)"], columns["v(valid)"], bits, level)
+    requests = waveform.crossings(time, columns[spot.request_node(PIXEL)], 0.5, "rise")
+
+    print(f"Model: {model}")
+    print(f"Run: {len(CURRENTS)} steps of {STEP_TIME * 1e6:.0f} us, ngspice CPU time {cpu:.1f} s.")
+    print("| Photocurrent (nA) | Requests | Reports of the pixel | Other reports |")
+    print("|---|---|---|---|")
+    for current, (start, stop) in zip(CURRENTS, times):
+        opened = start + spot.SETTLE
+        fired = int(np.count_nonzero((requests >= opened) & (requests < stop)))
+        window = [address for when, address in reports if opened <= when < stop]
+        print(f"| {current * 1e9:g} | {fired} | {window.count(PIXEL)} | {len(window) - window.count(PIXEL)} |")
+
+
+if __name__ == "__main__":
+    main()

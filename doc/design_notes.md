@@ -412,3 +412,10 @@ Routing, antenna and KLayout DRC violations are all 0. The flow has 315 cells af
 - Cause: the comparator output recovers through the starved pull-up on `vbp_s`. When it is still low as the latch clear ends, the latch sets again. At tt the output recovers about 150 ns after the firing and the clear ends about 360 ns after it.
 - Fix: none. The nominal bias holds, and the `model` bench reads this failure as a rate error.
 - Run: `signoff sim signoff/pucsunspike.toml model --corner tt`, and likewise at slow and fast, in copies of the tree with each change, with the free-running deck rerun to save the gate and the comparator output.
+
+## Model pixels in lock-step in the spot run
+
+- Failed: the first spot run gave a 1.52 px centroid error at its first position, with 2 reports against 50 requests and 23 collisions (`make spot`, stand-in model parameters).
+- Cause: every model pixel had the same card and left the external reset at the same instant. With the spot exactly between two columns, pixels 0 and 1 carried equal currents and requested together in every period (`col_n0` and `col_n1` fell together at 12.38 us, 23.92 us, 35.44 us and 46.97 us in the run's saved waveforms). Silicon's mismatch would pull such a pair apart within a few periods, so the bench was easier to fail than silicon.
+- Fix: each model pixel gets its own Cpd, drawn with a fixed seed at the 1 nA rate's relative sigma on the schematic (0.0142 at tt). The first position then gave 41 reports and a 0.131 px error, and the whole path 0.230 px at most and 0.115 px rms (doc/spot.md).
+- Run: `make spot` before and after.
