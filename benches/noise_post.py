@@ -19,21 +19,22 @@ def main():
     pd_10p = waveform.load_run_sweep("noise_pd_10p.dat")
     reset = waveform.load_run_sweep("noise_reset.dat")
     comparator = waveform.load_run_sweep("noise_comparator.dat")
+    ramp = waveform.load_run("noise_ramp.dat")
 
-    frequency = pd_1n["frequency"]
-    capacitance = noise.node_capacitance(frequency, pd_1n["inoise_spectrum"], pd_1n["onoise_spectrum"], 1e4)
+    charging = noise.ramp_capacitance(ramp["time"], ramp["v(pd_ramp)"], 1e-9, 0.05, 0.15)
+    crossing = noise.ramp_capacitance(ramp["time"], ramp["v(pd_ramp)"], 1e-9, 0.23, 0.27)
     reset_rms = noise.band_rms(reset["frequency"], reset["onoise_spectrum"], 1.0, 1e11)
-    print(f"cpd_ff = {capacitance * 1e15:.2f}")
+    print(f"cpd_crossing_ff = {crossing * 1e15:.2f}")
+    print(f"cpd_ramp_ff = {charging * 1e15:.2f}")
     print(f"reset_uv = {reset_rms * 1e6:.0f}")
 
     for name, current, run in (("1n", 1e-9, pd_1n), ("10p", 10e-12, pd_10p)):
         density = noise.flat_density(run["frequency"], run["inoise_spectrum"], 1e3, 1e6)
-        ramp = capacitance * SWING / current
         comparator_rms = noise.band_rms(comparator["frequency"], comparator["inoise_spectrum"],
-                                        1.0 / ramp, DECISION_BAND)
+                                        current / (charging * SWING), DECISION_BAND)
         voltage_rms = (reset_rms ** 2 + comparator_rms ** 2) ** 0.5
-        ramp, jitter = noise.period_jitter(current, capacitance, SWING, density, voltage_rms)
-        _, shot = noise.period_jitter(current, capacitance, SWING, density, 0.0)
+        ramp, jitter = noise.period_jitter(current, charging, crossing, SWING, density, voltage_rms)
+        _, shot = noise.period_jitter(current, charging, crossing, SWING, density, 0.0)
         print(f"current_noise_{name}_fa = {density * 1e15:.2f}")
         print(f"comparator_{name}_uv = {comparator_rms * 1e6:.0f}")
         print(f"jitter_shot_{name}_pct = {100 * shot / ramp:.3f}")

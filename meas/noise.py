@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from meas import MeasureError
+from meas import MeasureError, waveform
 
 CHARGE = 1.602176634e-19
 
@@ -48,28 +48,28 @@ def band_rms(frequency, density, low, high):
     return math.sqrt(total)
 
 
-def node_capacitance(frequency, input_density, output_density, at):
-    """Capacitance of an integrating node from its transimpedance, output over input noise."""
-    frequency, input_density = _spectrum(frequency, input_density)
-    _, output_density = _spectrum(frequency, output_density)
-    if not frequency[0] <= at <= frequency[-1]:
-        raise MeasureError(f"{at:g} Hz is outside the spectrum")
-    impedance = np.interp(at, frequency, output_density) / np.interp(at, frequency, input_density)
-    if impedance <= 0:
-        raise MeasureError("no transimpedance at that frequency")
-    return 1.0 / (2 * math.pi * at * impedance)
+def ramp_capacitance(time, voltage, current, low, high):
+    """Capacitance charged by current, from the time the node takes from low to high."""
+    start = waveform.crossings(time, voltage, low, "rise")
+    stop = waveform.crossings(time, voltage, high, "rise")
+    if len(start) == 0 or len(stop) == 0 or stop[0] <= start[0]:
+        raise MeasureError(f"the node does not rise from {low:g} V to {high:g} V")
+    if current <= 0 or high <= low:
+        raise MeasureError("current and the rise must be positive")
+    return current * (stop[0] - start[0]) / (high - low)
 
 
-def period_jitter(current, capacitance, swing, current_density, voltage_rms):
+def period_jitter(current, ramp_capacitance, crossing_capacitance, swing, current_density, voltage_rms):
     """Ramp time and its rms jitter from white current noise and a voltage error at the crossing.
 
     The charge integrated over the ramp has a variance of current_density squared over 2
-    times the ramp time, and a voltage error moves the crossing by itself over the slope."""
-    if current <= 0 or capacitance <= 0 or swing <= 0:
-        raise MeasureError("current, capacitance and swing must be positive")
+    times the ramp time, and a voltage error moves the crossing by itself over the slope
+    that the crossing sees."""
+    if min(current, ramp_capacitance, crossing_capacitance, swing) <= 0:
+        raise MeasureError("current, capacitances and swing must be positive")
     if current_density < 0 or voltage_rms < 0:
         raise MeasureError("noise must not be negative")
-    ramp = capacitance * swing / current
+    ramp = ramp_capacitance * swing / current
     charge_variance = current_density ** 2 / 2 * ramp
-    slope = current / capacitance
+    slope = current / crossing_capacitance
     return ramp, math.sqrt(charge_variance / current ** 2 + (voltage_rms / slope) ** 2)

@@ -27,25 +27,28 @@ def test_flat_density_takes_the_median_whatever_the_order_of_a_spike():
     assert noise.flat_density(FREQUENCY, falling, 1e3, 1e6) == pytest.approx(1e-7)
 
 
-def test_node_capacitance_from_transimpedance():
-    capacitance = 30e-15
-    current = np.full_like(FREQUENCY, 1e-14)
-    voltage = current / (2 * math.pi * FREQUENCY * capacitance)
-    assert noise.node_capacitance(FREQUENCY, current, voltage, 1e4) == pytest.approx(capacitance, rel=1e-3)
-
-
 def test_shot_noise_jitter_matches_electron_count():
     # 2qI shot noise over a ramp of Q = C dV gives sigma_T / T = 1 / sqrt(Q / q)
     current, capacitance, swing = 1e-9, 30e-15, 0.26
     density = math.sqrt(2 * noise.CHARGE * current)
-    ramp, jitter = noise.period_jitter(current, capacitance, swing, density, 0.0)
+    ramp, jitter = noise.period_jitter(current, capacitance, 2 * capacitance, swing, density, 0.0)
     assert ramp == pytest.approx(7.8e-6)
     assert jitter / ramp == pytest.approx(1 / math.sqrt(capacitance * swing / noise.CHARGE), rel=1e-6)
 
 
 def test_voltage_error_moves_the_crossing_by_its_slope():
-    ramp, jitter = noise.period_jitter(1e-9, 30e-15, 0.26, 0.0, 1e-3)
-    assert jitter == pytest.approx(1e-3 * 30e-15 / 1e-9)
+    # the crossing's capacitance sets the slope there, not the ramp's
+    ramp, jitter = noise.period_jitter(1e-9, 30e-15, 36e-15, 0.26, 0.0, 1e-3)
+    assert ramp == pytest.approx(7.8e-6)
+    assert jitter == pytest.approx(1e-3 * 36e-15 / 1e-9)
+
+
+def test_ramp_capacitance_from_the_rise_time():
+    time = np.linspace(0, 10e-6, 1001)
+    voltage = 1e-9 / 30e-15 * time
+    assert noise.ramp_capacitance(time, voltage, 1e-9, 0.05, 0.15) == pytest.approx(30e-15, rel=1e-6)
+    with pytest.raises(MeasureError):
+        noise.ramp_capacitance(time, -voltage, 1e-9, 0.05, 0.15)
 
 
 @pytest.mark.parametrize("frequency, density", [
@@ -66,4 +69,4 @@ def test_band_outside_spectrum_and_bad_ramp_fail():
     with pytest.raises(MeasureError):
         noise.flat_density(FREQUENCY, density, 2e3, 2.1e3)
     with pytest.raises(MeasureError):
-        noise.period_jitter(0.0, 30e-15, 0.26, 1e-14, 0.0)
+        noise.period_jitter(0.0, 30e-15, 30e-15, 0.26, 1e-14, 0.0)
