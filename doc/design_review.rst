@@ -30,11 +30,11 @@ The plan was reviewed before any design work by reading and hand calculation, an
    * - With 800 ns request pulses the four lit pixels of the spot collide, and the dimmest keeps only two reports at the slow corner.
      - medium
      - Request low time of 300 ns to 600 ns. The readout emits the later of two overlapping requests once it is alone for two samples, without repeating the last address before the lines are idle.
-     - row array_function, the per-address reports printed by the ``array`` bench. The overlap cases of the readout bench are not built yet.
+     - row array_function, the per-address reports printed by the ``array`` bench, and the overlap cases in both orders of the readout bench (row readout_bench)
    * - A bridge with an unknown band gives the readout X for part of each clock, and a bridged clock with real edges clocks every flop twice.
      - medium
      - Every bridge into the readout, the clock's included, has in_low equal to in_high.
-     - row array_function_tt. The readout bench case with one cycle of X is not built yet.
+     - row array_function_tt, and the readout bench's cases with one clock of X on a falling row, a rising column and an idle line (row readout_bench). The bench lets an output be X only at the second and third clock edges after the edge that sampled the X, the synchroniser's two stages and the event rule's one-sample memory, and then requires the right address once.
    * - 90 mismatch samples of 1.7 ms at 1 nA cost 70 to 150 CPU minutes.
      - medium
      - ``pixel_mc`` runs 40 us at 1 nA and then the 10 pA point alone in the same deck.
@@ -42,7 +42,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
    * - A stuck line or an overlit pixel leaves no idle clock, so a readout that waits for all lines high emits nothing.
      - low
      - A line low for more than 20 samples is masked until it reads high and counts as a collision.
-     - ``rtl/readout.sv``. The readout bench case with a line held low is not built yet.
+     - the readout bench's cases with a line low for exactly 20 and 21 samples and a stuck row and a stuck column while other pixels request (row readout_bench). The datasheet gives the highest photocurrent whose events are all reported, 10 nA on the model at tt.
    * - A dead time of 2 us puts the 1 nA rate per unit current 17% to 18% low, only 2% inside the row.
      - low
      - Dead time under 1 us at every corner.
@@ -79,6 +79,10 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - low
      - The passive crossings are corners of ``signoff/crossings.toml`` with only the request and pairing rows. The fast, hot, low-supply crossing stays in the main configuration with ``at``.
      - ``signoff/crossings.toml`` in CI
+   * - A model that restarts ``pd`` at 0 V reads the 1 nA rate 14% to 18% high, because ``pd`` climbs about 0.27 V to 0.3 V to VTH. Cpd fitted from the period would hide this at 1 nA and miss the VTH 0.15 V and 0.35 V sweeps by 4% to 10%.
+     - high
+     - The model's reset level and Cpd come from the slope of the ``pd`` ramp after the external reset is released once, its offset and delay from the comparator cell driven from the photodiode, and its dead time and width from the first firing. None comes from the free-running period that it is compared with.
+     - row model_agreement at every corner, and the schematic points at 1 nA, 100 pA and 10 pA on the three thresholds' sweeps (doc/sweeps.md, within 1.6%)
    * - The supply deck released all 16 pixels at one instant with one photocurrent, so they fired in lock-step and each line carried one request a period. At scattered phases the drawn array drew 4.455 uA, 4.015 uA and 5.094 uA at tt, slow and fast, 8% to 11% more.
      - high
      - The deck lights each pixel at its own phase, with the pixels of a line far apart, and averages over one measured period after every pixel has fired. The tails are trimmed, each line has two pull-ups, and the reset gate's sink is switched. The fast corner keeps a margin under 5% (see ``signoff/pending``).

@@ -18,7 +18,7 @@ pucsunspike is a 4 by 4 array of self-resetting spiking pixels for the digital s
 
 ## Results
 
-The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `powerup`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`) run the schematic pixel, written as its drawn fingers, with the extracted wiring capacitance of every net and the couplings over 1 fF as bench capacitors. Every figure below is from the `signoff run` inside `.ci/run` on a fresh clone of this tree at commit 7804f06, which passed in 20 min 49 s wall (7,941 s CPU) on 8 cores.
+The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `powerup`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`, `model`) run the schematic pixel, written as its drawn fingers, with the extracted wiring capacitance of every net and the couplings over 1 fF as bench capacitors. The `model` bench fits the Verilog-A pixel model from that pixel's block benches at each corner and compares the two. The readout is judged by its self-checking bench and reset test in Icarus and by the stock OpenROAD flow on sky130hd. The transistor figures below are from the `signoff run` inside `.ci/run` on a fresh clone at commit 7804f06, which passed in 20 min 49 s wall (7,941 s CPU) on 8 cores, and whose circuits and benches this tree keeps. The model and readout figures are from `signoff sim` runs of the `model`, `readout_bench`, `readout_reset` and `readout_flow` benches on this tree. The datasheet (doc/datasheet.md) gives the same figures with minimum, typical and maximum, the curves and a noise estimate.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -39,8 +39,21 @@ The pixel array is the extracted layout in every bench that instantiates it (`pi
 | spot run errors, 500 cycles (extracted) | 0 | 0 | 0 | 0 |
 | scan run errors, every pixel in turn (extracted) | 0 | 0 | 0 | 0 |
 | bias current error after a 1 ms ramp (%) | at most 5 | 0.007 | 0.014 | 0.007 |
+| model against schematic, spike rate at 1 nA (%, model) | at most 10 | 1.06 | 0.71 | 1.49 |
 
-The slow and fast supply figures are at their corners' process and passives, at 1.8 V and 27 C. At ff, 1.62 V, 70 C the request low time is 347.7 ns to 403.2 ns with no pairing error. The spot run reported addresses 5 and 6 four times each and 9 and 10 five times each, with no other address, at every corner; it counted 1 collision at tt and fast and 2 at slow. In the power-up run the dark lines came up at 22.2 us, 26.7 us and 17.9 us after a 20 us ramp, and the lit pixel then ran at 107.0 kHz, 106.5 kHz and 107.2 kHz. Every row of the built parts is met. Two aims are not, and stand in signoff/pending after three recorded attempts each: the supply is sized for 4.75 uA at fast (5% under the row) and draws 4.96 uA, and the request width is sized for 300 ns to 600 ns and reaches 661.2 ns at slow since each line has two pull-ups. The two passive crossings (signoff/crossings.toml, request low 426.1 ns to 625.6 ns, bias start-up error at most 0.010%) and the drawn array on its own (signoff/pixel_array.toml, DRC and LVS clean, 106.4 kHz to 107.2 kHz over the three corners) are recorded in doc/crossings.md and below.
+The readout's figures come from runs with no process corner:
+
+| Figure | Limit | Value |
+|---|---|---|
+| self-checking readout bench, failures of 14 cases | 0 | 0 |
+| reset test, clocks with an unknown output | 0 | 0 |
+| setup slack at 10 MHz, 5% derate (ns, flow's slow and fast corners) | at least 0 | 9.370, 9.832 |
+| hold slack (ns, flow's slow and fast corners) | at least 0 | 0.114, 0.085 |
+| routing, antenna and DRC violations after the flow | 0 | 0 |
+
+The flow's slow corner is the ss library at 1.60 V and -40 C and its fast corner the ff library at 1.95 V and 100 C. The setup slack is against a 10 ns bound that the constraints put on the asynchronous request lines and reset into the synchronisers' first stage; the worst register-to-register or output path has about 77 ns.
+
+The slow and fast supply figures are at their corners' process and passives, at 1.8 V and 27 C. At ff, 1.62 V, 70 C the request low time is 347.7 ns to 403.2 ns with no pairing error. The spot run reported addresses 5 and 6 four times each and 9 and 10 five times each, with no other address, at every corner; it counted 1 collision at tt and fast and 2 at slow. In the power-up run the dark lines came up at 22.2 us, 26.7 us and 17.9 us after a 20 us ramp, and the lit pixel then ran at 107.0 kHz, 106.5 kHz and 107.2 kHz. Every row of the specification is met. The planted faults were each caught: the start-up injector left off (bias_startup), a missing via in the drawn array (pixel_array's LVS), the `vbp_s` reference written at L 20 um (model_agreement, because the pixel then resets more than once a firing), and a collision counter that wraps (readout_bench). Two aims are not met, and stand in signoff/pending after three recorded attempts each: the supply is sized for 4.75 uA at fast (5% under the row) and draws 4.96 uA, and the request width is sized for 300 ns to 600 ns and reaches 661.2 ns at slow since each line has two pull-ups. The two passive crossings (signoff/crossings.toml, request low 426.1 ns to 625.6 ns, bias start-up error at most 0.010%) and the drawn array on its own (signoff/pixel_array.toml, DRC and LVS clean, 106.4 kHz to 107.2 kHz over the three corners) are recorded in doc/crossings.md and below.
 
 ## Blocks
 
@@ -52,6 +65,7 @@ The slow and fast supply figures are at their corners' process and passives, at 
 | `bias` | cells/bias.spice | beta multiplier with K of 8 and a res_high_po resistor, its units written as W 2 um fingers so that a half unit is one finger of the same bin, start-up, and one diode reference for each bias line, made of the devices that mirror it |
 | `sunspike` | cells/sunspike.spice | top level: `pixel_array` and `bias` |
 | `readout` | rtl/readout.sv | two-flop synchronisers, the event rule, masking of stuck lines and a saturating collision counter |
+| `spiking_pixel` | models/pixel.va | Verilog-A model of one pixel with its photodiode's capacitance and forward diode: a smooth threshold, the comparator's delay as a lag, and latches that hold the reset and the request for their fitted times |
 
 The photodiode is a bench model (benches/photodiode.spice): a current source, 25 fF and a forward diode of 1 aA at 27 C with n of 1, EG of 1.11 eV and XTI of 3.
 
@@ -63,7 +77,7 @@ The photodiode is a bench model (benches/photodiode.spice): a current source, 25
 
 ## Running
 
-The project needs ngspice 45, Icarus Verilog, Magic, Netgen, Python 3 with numpy, pytest and the klayout module, and `signoff`, the sign-off command, installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. Open items are listed in signoff/pending, which `make check` prints at the end.
+The project needs ngspice 45, Icarus Verilog, OpenVAF, Magic, Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, KLayout, the SKY130 kit in $PDK_ROOT, Python 3 with numpy, pytest, matplotlib and the klayout module, and `signoff`, the sign-off command, installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. Open items are listed in signoff/pending, which `make check` prints at the end.
 
 On a fresh machine, from the project root:
 
@@ -72,4 +86,16 @@ make sim        # the whole array at the typical corner, with the reported addre
 .ci/run         # installs what it needs, then runs the tests and signoff (make check)
 ```
 
-`make sim` runs one bench on one core and prints nothing until it ends, after about 9 minutes (its run took 511 s in the CI run above, with every core busy). `make` builds the co-simulated readout, `make layout` draws the array into build/gds/pixel_array.gds, `make test` runs the measurement tests alone, and `make check` runs them and then `signoff run` on each configuration in signoff/, side by side, each into its own log under build/check, which is printed whole once all have ended: the main one (signoff/pucsunspike.toml), the drawn array on its own with DRC and LVS (signoff/pixel_array.toml) and the two passive crossings (signoff/crossings.toml).
+`make sim` runs one bench on one core and prints nothing until it ends, after about 9 minutes (its run took 511 s in the CI run of 7804f06, with every core busy). `make` builds the co-simulated readout and compiles the pixel model with OpenVAF, `make layout` draws the array into build/gds/pixel_array.gds, `make test` runs the measurement tests alone, and `make check` runs them and then `signoff run` on each configuration in signoff/, side by side, each into its own log under build/check, which is printed whole once all have ended: the main one (signoff/pucsunspike.toml), the drawn array on its own with DRC and LVS (signoff/pixel_array.toml) and the two passive crossings (signoff/crossings.toml).
+
+Records too long for CI are make targets whose results are committed with their generators:
+
+| Target | Writes | Made from |
+|---|---|---|
+| `make model` | build/model/pixel_tt.spice and the slow and fast cards | the `model` bench at each corner |
+| `make sweeps` | doc/sweeps.md, doc/sweeps.png | the model's rate against photocurrent at VTH 0.15, 0.25 and 0.35 V, with schematic points |
+| `make spot` | doc/spot.png and the table in doc/spot.md | a sun spot moved across 16 model pixels through the co-simulated readout |
+| `make resolve` | a table for the datasheet | one model pixel lit from 1 nA to 50 nA through the readout |
+| `make noise` | figures for the datasheet | three .noise analyses and a charging ramp, at each corner |
+| `make spike` | doc/spike.png | the `pixel` bench at tt |
+| `make readout-bench`, `make readout-reset`, `make readout-flow` | build/ | the readout's command benches, run alone |
