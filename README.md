@@ -18,7 +18,7 @@ pucsunspike is a 4 by 4 array of self-resetting spiking pixels for the digital s
 
 ## Results
 
-The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `powerup`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`, `model`) run the schematic pixel, written as its drawn fingers, with the extracted wiring capacitance of every net and the couplings over 1 fF as bench capacitors. The `model` bench fits the Verilog-A pixel model from that pixel's block benches at each corner and compares the two. The readout is judged by its self-checking bench and reset test in Icarus and by the stock OpenROAD flow on sky130hd. The transistor figures below are from the `signoff run` inside `.ci/run` on a fresh clone at commit 7804f06, which passed in 20 min 49 s wall (7,941 s CPU) on 8 cores, and whose circuits and benches this tree keeps. The model and readout figures are from `signoff sim` runs of the `model`, `readout_bench`, `readout_reset` and `readout_flow` benches on this tree. The datasheet (doc/datasheet.md) gives the same figures with minimum, typical and maximum, the curves and a noise estimate.
+The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `powerup`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`, `model`) run the schematic pixel, written as its drawn fingers, with the extracted wiring capacitance of every net and the couplings over 1 fF as bench capacitors. The `model` bench fits the Verilog-A pixel model from that pixel's block benches at each corner and compares the two. The readout is judged by its self-checking bench and reset test in Icarus and by the stock OpenROAD flow on sky130hd. Every figure below is from the `signoff run` inside `.ci/run` on a fresh clone of this tree at commit fda0b09, which passed in 44 min 25 s wall (18,264 s user CPU) on 8 cores. That is over the 30 minute aim. The same transistor benches passed in 20 min 49 s (7,941 s) at commit 7804f06 with the same figures, and on the host of this run a `linearity` run took 155 s inside CI against 45 s with the other cores idle, so most of the difference is the host under a full load. The benches added since then took about 7 minutes by their run folders (`model` 80 s over three corners, `readout_flow` 286 s, the two Icarus benches 1 s, and the two new faults 67 s). The datasheet (doc/datasheet.md) gives the same figures with minimum, typical and maximum, the curves and a noise estimate.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -86,7 +86,7 @@ make sim        # the whole array at the typical corner, with the reported addre
 .ci/run         # installs what it needs, then runs the tests and signoff (make check)
 ```
 
-`make sim` runs one bench on one core and prints nothing until it ends, after about 9 minutes (its run took 511 s in the CI run of 7804f06, with every core busy). `make` builds the co-simulated readout and compiles the pixel model with OpenVAF, `make layout` draws the array into build/gds/pixel_array.gds, `make test` runs the measurement tests alone, and `make check` runs them and then `signoff run` on each configuration in signoff/, side by side, each into its own log under build/check, which is printed whole once all have ended: the main one (signoff/pucsunspike.toml), the drawn array on its own with DRC and LVS (signoff/pixel_array.toml) and the two passive crossings (signoff/crossings.toml).
+`make sim` runs one bench on one core and prints nothing until it ends, after about 9 minutes (its run took 1,161 s in the CI run above and 511 s in that of 7804f06, with every core busy). `make` builds the co-simulated readout and compiles the pixel model with OpenVAF, `make layout` draws the array into build/gds/pixel_array.gds, `make test` runs the measurement tests alone, and `make check` runs them and then `signoff run` on each configuration in signoff/, side by side, each into its own log under build/check, which is printed whole once all have ended: the main one (signoff/pucsunspike.toml), the drawn array on its own with DRC and LVS (signoff/pixel_array.toml) and the two passive crossings (signoff/crossings.toml).
 
 Records too long for CI are make targets whose results are committed with their generators:
 

@@ -9,7 +9,7 @@ These are engineering notes. Every figure says where it comes from:
 - model: the Verilog-A pixel (models/pixel.va) with parameters fitted at the same corner;
 - flow: the readout through the stock OpenROAD flow on sky130hd.
 
-Unless a line says otherwise, a transistor figure is from the `signoff run` of CI on a fresh clone at commit 7804f06, whose circuits and benches this tree keeps, and a model or flow figure from `signoff sim` runs of the `model` and `readout_flow` benches on this tree.
+Unless a line says otherwise, a figure is from the `signoff run` of CI on a fresh clone at commit fda0b09.
 
 ## Ports
 
