@@ -24,7 +24,7 @@ def main():
     for step, current in zip(steps, CURRENTS):
         step[PIXEL] = current
     times = spot.step_times(len(steps))
-    model, cpu = spot.simulate(steps, times[-1][1], False, run=RUN)
+    card, cpu = spot.simulate(steps, times[-1][1], False, run=RUN)
 
     columns = waveform.load(RUN / "spot.dat")
     time = columns["time"]
@@ -33,7 +33,7 @@ def main():
     reports = events.decode(time, spot.VDD - columns["v(clk)"], columns["v(valid)"], bits, level)
     requests = waveform.crossings(time, columns[spot.request_node(PIXEL)], 0.5, "rise")
 
-    print(f"Model: {model}")
+    print(f"Model: {card}")
     print(f"Run: {len(CURRENTS)} steps of {STEP_TIME * 1e6:.0f} us, ngspice CPU time {cpu:.1f} s.")
     print("| Photocurrent (nA) | Requests | Reports of the pixel | Other reports |")
     print("|---|---|---|---|")

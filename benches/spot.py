@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import MeasureError, centroid, events, waveform  # noqa: E402
+from meas import MeasureError, centroid, events, model, waveform  # noqa: E402
 
 MODEL = ROOT / "build/model/pixel_tt.spice"
 OSDI = ROOT / "build/pixel.osdi"
@@ -86,25 +86,16 @@ def pwl(levels, times):
     return " ".join(f"{time:.6g} {current:.6g}" for time, current in points)
 
 
-def pixel_models(model, count=16, sigma=MISMATCH, seed=SEED):
-    """One .model line a pixel, the fitted line with its cpd scaled by a fixed-seed draw."""
-    fields = model.split()
-    if fields[:3] != [".model", "pixel_fit", "spiking_pixel"]:
-        raise MeasureError("the fitted model line must start '.model pixel_fit spiking_pixel'")
-    found = [index for index, field in enumerate(fields) if field.lower().startswith("cpd=")]
-    if len(found) != 1:
-        raise MeasureError("the fitted model line must give cpd once")
-    value = fields[found[0]].split("=", 1)[1]
-    try:
-        cpd = float(value.lower().replace("f", "e-15"))
-    except ValueError:
-        raise MeasureError(f"cpd={value} is not a number") from None
+def pixel_models(text, count=16, sigma=MISMATCH, seed=SEED):
+    """One .model line a pixel, the fitted card with its cpd scaled by a fixed-seed draw."""
+    name, values = model.read_card(text)
+    if name != "pixel_fit":
+        raise MeasureError(f"the fitted card is named {name}, not pixel_fit")
     draws = np.random.default_rng(seed).standard_normal(count)
     lines = []
     for address, draw in enumerate(draws):
-        fields[1] = f"pixel_{address}"
-        fields[found[0]] = f"cpd={cpd * (1 + sigma * draw):.6g}"
-        lines.append(" ".join(fields))
+        scaled = dict(values, cpd=values["cpd"] * (1 + sigma * draw))
+        lines.append(model.model_card(f"pixel_{address}", scaled).strip())
     return lines
 
 
@@ -193,9 +184,7 @@ def simulate(currents, stop, inner, run=RUN):
     for needed in (MODEL, OSDI, READOUT, ROOT / "build/readout_cosim.vvp"):
         if not needed.is_file():
             raise MeasureError(f"{needed} is missing, run make first")
-    model = MODEL.read_text().strip()
-    if not model.startswith(".model pixel_fit spiking_pixel"):
-        raise MeasureError(f"{MODEL} holds no pixel_fit model line")
+    card = MODEL.read_text().strip()
     (run / "readout_cosim.spice").write_text(READOUT.read_text().replace("$ROOT", str(ROOT)))
     (run / "spot.sp").write_text(deck(currents, stop, inner))
     (run / "spot.dat").unlink(missing_ok=True)
@@ -207,7 +196,7 @@ def simulate(currents, stop, inner, run=RUN):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode}, see {run / 'spot.log'}")
-    return model, cpu
+    return card, cpu
 
 
 def bus_at(columns, prefix, width, times, level):
@@ -333,14 +322,14 @@ def main():
 
     path = spot_path()[:options.positions]
     stop = step_times(len(path))[-1][1]
-    model, cpu = simulate([spot_currents(centre) for centre in path], stop, options.inner)
+    card, cpu = simulate([spot_currents(centre) for centre in path], stop, options.inner)
     rows, reports, phantoms = measure(waveform.load(RUN / "spot.dat"), path)
 
     errors = [row["error"] for row in rows if row["error"] is not None]
     failures = [index for index, row in enumerate(rows) if row["error"] is None]
     worst = centroid.worst(errors) if errors else None
     summary = [
-        f"Model: {model}",
+        f"Model: {card}",
         f"Run: {len(path)} positions of {STEP_TIME * 1e6:.0f} us, the first {SETTLE * 1e6:.0f} us of each "
         f"skipped, {stop * 1e3:.4g} ms in all, ngspice CPU time {cpu:.1f} s.",
         f"Reports: {len(reports)}, of which {len(phantoms)} came from a pixel that had not requested "

@@ -419,3 +419,10 @@ Routing, antenna and KLayout DRC violations are all 0. The flow has 315 cells af
 - Cause: every model pixel had the same card and left the external reset at the same instant. With the spot exactly between two columns, pixels 0 and 1 carried equal currents and requested together in every period (`col_n0` and `col_n1` fell together at 12.38 us, 23.92 us, 35.44 us and 46.97 us in the run's saved waveforms). Silicon's mismatch would pull such a pair apart within a few periods, so the bench was easier to fail than silicon.
 - Fix: each model pixel gets its own Cpd, drawn with a fixed seed at the 1 nA rate's relative sigma on the schematic (0.0142 at tt). The first position then gave 41 reports and a 0.131 px error, and the whole path 0.230 px at most and 0.115 px rms (doc/spot.md).
 - Run: `make spot` before and after.
+
+## CI time on a host under full load
+
+- Failed: `.ci/run` on a fresh clone of fda0b09 passed in 44 min 25 s wall and 18,264 s of user CPU, against the 30 minute aim. The longest runs were `supply` at fast (1,330 s) and `array` at fast (1,259 s), under a factor of 1.4 of the 30 minute bench time-out, against the factor of three that the CI budget asks for.
+- Cause: the host, not the tree. The same transistor benches, with the same figures, took 20 min 49 s and 7,941 s at 7804f06. On this host a `linearity` run took 155 s inside CI and 45 s with one other run beside it after CI, with and without the compiled model loaded (`signoff sim signoff/pucsunspike.toml linearity --corner tt` in two clones). A pure CPU loop ran 1.1 to 1.4 times slower with eight copies than alone, so the loss is in the shared memory system (8 MB of L3 for eight runs of about 950 MB each), not in the cores.
+- Fix: none yet. The benches added since 7804f06 took about 7 minutes by their run folders. The extracted-array decks (`supply`, `pixel`, `powerup`, `pixel_array_rate`) do not yet factor with KLU as the array decks do, and their share of the memory traffic was not measured. The aim stands in signoff/pending.
+- Run: the CI run above, and the two `linearity` runs after it.
