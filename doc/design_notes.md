@@ -423,6 +423,6 @@ Routing, antenna and KLayout DRC violations are all 0. The flow has 315 cells af
 ## CI time on a host under full load
 
 - Failed: `.ci/run` on a fresh clone of fda0b09 passed in 44 min 25 s wall and 18,264 s of user CPU, against the 30 minute aim. The longest runs were `supply` at fast (1,330 s) and `array` at fast (1,259 s), under a factor of 1.4 of the 30 minute bench time-out, against the factor of three that the CI budget asks for.
-- Cause: the host, not the tree. The same transistor benches, with the same figures, took 20 min 49 s and 7,941 s at 7804f06. On this host a `linearity` run took 155 s inside CI and 45 s with one other run beside it after CI, with and without the compiled model loaded (`signoff sim signoff/pucsunspike.toml linearity --corner tt` in two clones). A pure CPU loop ran 1.1 to 1.4 times slower with eight copies than alone, so the loss is in the shared memory system (8 MB of L3 for eight runs of about 950 MB each), not in the cores.
+- Cause: mostly the host, not the tree. The same transistor benches, with the same figures, took 20 min 49 s and 7,941 s at 7804f06, where a `startup` run at tt took about 38 s with every core busy. On this host the deck of that run took 55 s alone, 70 s with four copies side by side and 74 s to 91 s with eight (`ngspice -b` on copies of its run folder from the CI run, with signoff's .spiceinit). Alone, this host takes 1.4 times as long as the earlier one did under a full load, and a full load here costs another 1.5 times. A `linearity` run took 155 s inside CI and 45 s with one other run beside it, with and without the compiled model loaded (`signoff sim signoff/pucsunspike.toml linearity --corner tt` in two clones), so the compiled model does not slow the runs.
 - Fix: none yet. The benches added since 7804f06 took about 7 minutes by their run folders. The extracted-array decks (`supply`, `pixel`, `powerup`, `pixel_array_rate`) do not yet factor with KLU as the array decks do, and their share of the memory traffic was not measured. The aim stands in signoff/pending.
 - Run: the CI run above, and the two `linearity` runs after it.
