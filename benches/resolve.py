@@ -35,13 +35,17 @@ def main():
 
     print(f"Model: {card}")
     print(f"Run: {len(CURRENTS)} steps of {STEP_TIME * 1e6:.0f} us, ngspice CPU time {cpu:.1f} s.")
-    print("| Photocurrent (nA) | Requests | Reports of the pixel | Other reports |")
+    # A request counts as reported when a report of its pixel follows it within the
+    # report window, so a request at the end of a step is not lost to the next one.
+    mine = np.array([when for when, address in reports if address == PIXEL])
+    print("| Photocurrent (nA) | Requests | Reported | Other reports |")
     print("|---|---|---|---|")
     for current, (start, stop) in zip(CURRENTS, times):
         opened = start + spot.SETTLE
-        fired = int(np.count_nonzero((requests >= opened) & (requests < stop)))
-        window = [address for when, address in reports if opened <= when < stop]
-        print(f"| {current * 1e9:g} | {fired} | {window.count(PIXEL)} | {len(window) - window.count(PIXEL)} |")
+        fired = requests[(requests >= opened) & (requests < stop)]
+        reported = sum(1 for when in fired if np.any((mine > when) & (mine <= when + spot.REPORT_WINDOW)))
+        others = sum(1 for when, address in reports if opened <= when < stop and address != PIXEL)
+        print(f"| {current * 1e9:g} | {fired.size} | {reported} | {others} |")
 
 
 if __name__ == "__main__":

@@ -101,7 +101,7 @@ All 16 pixels are the Verilog-A model with the card fitted at tt, each with its 
 
 ![sun spot](spot.png)
 
-With one pixel lit on the dark array, the readout reported every request up to 10 nA, 10 of 51 at 20 nA and none at 50 nA, where the request line no longer goes idle between requests and the readout masks it as stuck (`make resolve`, model at tt, 60 us at each current). Within the specified 1 nA the array has a factor of ten in hand.
+With one pixel lit on the dark array, the readout reported every request up to 10 nA, 18 of 51 at 20 nA and none at 50 nA, where the request line no longer goes idle between requests and the readout masks it as stuck (`make resolve`, model at tt, 60 us at each current). Within the specified 1 nA the array has a factor of ten in hand.
 
 ## Noise
 
