@@ -51,7 +51,7 @@ The readout's figures come from runs with no process corner:
 | hold slack (ns, flow's slow and fast corners) | at least 0 | 0.114, 0.085 |
 | routing, antenna and DRC violations after the flow | 0 | 0 |
 
-The flow's slow corner is the ss library at 1.60 V and -40 C and its fast corner the ff library at 1.95 V and 100 C. The setup slack is against a 10 ns bound that the constraints put on the asynchronous request lines and reset into the synchronisers' first stage; the worst register-to-register or output path has about 77 ns.
+The flow's slow corner is the ss library at 1.60 V and -40 C and its fast corner the ff library at 1.95 V and 100 C. The setup slack is against a 10 ns bound that the constraints put on the asynchronous request lines and reset into the synchronisers' first stage; the worst path from a register to an output has about 77 ns of slack.
 
 The slow and fast supply figures are at their corners' process and passives, at 1.8 V and 27 C. At ff, 1.62 V, 70 C the request low time is 347.7 ns to 403.2 ns with no pairing error. The spot run reported addresses 5 and 6 four times each and 9 and 10 five times each, with no other address, at every corner; it counted 1 collision at tt and fast and 2 at slow. In the power-up run the dark lines came up at 22.2 us, 26.7 us and 17.9 us after a 20 us ramp, and the lit pixel then ran at 107.0 kHz, 106.5 kHz and 107.2 kHz. Every row of the specification is met. The planted faults were each caught: the start-up injector left off (bias_startup), a missing via in the drawn array (pixel_array's LVS), the `vbp_s` reference written at L 20 um (model_agreement, because the pixel then resets more than once a firing), and a collision counter that wraps (readout_bench). Two aims are not met, and stand in signoff/pending after three recorded attempts each: the supply is sized for 4.75 uA at fast (5% under the row) and draws 4.96 uA, and the request width is sized for 300 ns to 600 ns and reaches 661.2 ns at slow since each line has two pull-ups. The two passive crossings (signoff/crossings.toml, request low 426.1 ns to 625.6 ns, bias start-up error at most 0.010%) and the drawn array on its own (signoff/pixel_array.toml, DRC and LVS clean, 106.4 kHz to 107.2 kHz over the three corners) are recorded in doc/crossings.md and below.
 
