@@ -212,7 +212,7 @@ def fit(files, output):
     latch, dead, width = model.first_firing(t, released[f"v(xpixel.{output})"], released["v(xpixel.gate)"],
                                             released["v(row_n)"], trigger, half, release[0])
 
-    swept = model.load_sweep(files["sweep"], "v-sweep")
+    swept = waveform.load(files["sweep"], scale="v-sweep")
     trip = model.trip_level(swept["v-sweep"], swept[f"v({output})"], trigger)
 
     # The comparator draws charge from pd near its trip point, so pd falls behind its fitted

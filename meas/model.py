@@ -1,6 +1,5 @@
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 
@@ -54,23 +53,6 @@ def ramp_fit(t, v, start, top, low=0.1, high=0.6):
     if not slope > 0:
         raise MeasureError("the ramp does not rise")
     return float(slope), float(slope * start + intercept)
-
-
-def load_sweep(path, scale):
-    """Columns of an ngspice wrdata file of a DC sweep, whose first column is the swept value."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3 or not lines[0] or lines[0][0] != scale:
-        raise MeasureError(f"{path}: no {scale} sweep of two points or more")
-    try:
-        data = np.array([[float(field) for field in line] for line in lines[1:]])
-    except ValueError:
-        raise MeasureError(f"{path}: not a number") from None
-    if data.ndim != 2 or data.shape[1] != len(lines[0]) or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: rows do not match the header")
-    return {name: data[:, index] for index, name in enumerate(lines[0])}
 
 
 def trip_level(v_in, v_out, level):

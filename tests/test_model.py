@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas import MeasureError, model
+from meas import MeasureError, model, waveform
 
 SLOPE = 32.6e3  # V/s, 1 nA into 30.7 fF
 START = 1e-6
@@ -219,16 +219,16 @@ def test_read_card_refuses_garbled_text(text):
         model.read_card(text)
 
 
-def test_load_sweep(tmp_path):
+def test_load_dc_sweep(tmp_path):
     path = tmp_path / "sweep.dat"
     path.write_text(" v-sweep v(fire_n)\n 0.15 1.8\n 0.25 0.9\n 0.35 0.0\n")
-    columns = model.load_sweep(path, "v-sweep")
+    columns = waveform.load(path, scale="v-sweep")
     assert columns["v(fire_n)"] == pytest.approx([1.8, 0.9, 0.0])
     path.write_text(" v-sweep v(fire_n)\n 0.15 1.8\n 0.25\n 0.35 0.0\n")
     with pytest.raises(MeasureError):
-        model.load_sweep(path, "v-sweep")
+        waveform.load(path, scale="v-sweep")
     path.write_text(" time v(fire_n)\n 0.15 1.8\n 0.25 0.9\n")
     with pytest.raises(MeasureError):
-        model.load_sweep(path, "v-sweep")
+        waveform.load(path, scale="v-sweep")
     with pytest.raises(MeasureError):
-        model.load_sweep(tmp_path / "missing.dat", "v-sweep")
+        waveform.load(tmp_path / "missing.dat", scale="v-sweep")
