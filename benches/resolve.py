@@ -19,19 +19,15 @@ RUN = ROOT / "build/resolve"
 
 
 def main():
-    spot.STEP_TIME = STEP_TIME
     steps = [[spot.BACKGROUND] * 16 for _ in CURRENTS]
     for step, current in zip(steps, CURRENTS):
         step[PIXEL] = current
-    times = spot.step_times(len(steps))
-    card, cpu = spot.simulate(steps, times[-1][1], False, run=RUN)
+    times = spot.step_times(len(steps), STEP_TIME)
+    card, cpu = spot.simulate(steps, times[-1][1], False, run=RUN, step_time=STEP_TIME)
 
     columns = waveform.load(RUN / "spot.dat")
-    time = columns["time"]
-    level = 0.5 * spot.VDD
-    bits = [columns[f"v(addr{bit})"] for bit in (3, 2, 1, 0)]
-    reports = events.decode(time, spot.VDD - columns["v(clk)"], columns["v(valid)"], bits, level)
-    requests = waveform.crossings(time, columns[spot.request_node(PIXEL)], 0.5, "rise")
+    reports = events.readout_reports(columns, edge="fall")
+    requests = waveform.crossings(columns["time"], columns[spot.request_node(PIXEL)], 0.5, "rise")
 
     print(f"Model: {card}")
     print(f"Run: {len(CURRENTS)} steps of {STEP_TIME * 1e6:.0f} us, ngspice CPU time {cpu:.1f} s.")

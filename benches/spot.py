@@ -75,8 +75,8 @@ def spot_path():
             for index in range(POSITIONS)]
 
 
-def step_times(count):
-    return [(RELEASE + index * STEP_TIME, RELEASE + (index + 1) * STEP_TIME) for index in range(count)]
+def step_times(count, step_time=STEP_TIME):
+    return [(RELEASE + index * step_time, RELEASE + (index + 1) * step_time) for index in range(count)]
 
 
 def pwl(levels, times):
@@ -103,8 +103,8 @@ def request_node(address):
     return f"v(n{address}#request)"
 
 
-def deck(currents, stop, inner):
-    times = step_times(len(currents))
+def deck(currents, stop, inner, step_time=STEP_TIME):
+    times = step_times(len(currents), step_time)
     lines = [
         "pucsunspike sun spot across the model array with the co-simulated readout",
         "",
@@ -179,14 +179,14 @@ def deck(currents, stop, inner):
     return "\n".join(lines) + "\n"
 
 
-def simulate(currents, stop, inner, run=RUN):
+def simulate(currents, stop, inner, run=RUN, step_time=STEP_TIME):
     run.mkdir(parents=True, exist_ok=True)
     for needed in (MODEL, OSDI, READOUT, ROOT / "build/readout_cosim.vvp"):
         if not needed.is_file():
             raise MeasureError(f"{needed} is missing, run make first")
     card = MODEL.read_text().strip()
     (run / "readout_cosim.spice").write_text(READOUT.read_text().replace("$ROOT", str(ROOT)))
-    (run / "spot.sp").write_text(deck(currents, stop, inner))
+    (run / "spot.sp").write_text(deck(currents, stop, inner, step_time))
     (run / "spot.dat").unlink(missing_ok=True)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -214,8 +214,7 @@ def measure(columns, path):
 
     # reports, read at the falling clock edge
     level = 0.5 * VDD
-    bits = [columns[f"v(addr{bit})"] for bit in (3, 2, 1, 0)]
-    reports = events.decode(time, VDD - columns["v(clk)"], columns["v(valid)"], bits, level)
+    reports = events.readout_reports(columns, edge="fall")
 
     # requests of each model pixel
     requests = {address: waveform.crossings(time, columns[request_node(address)], 0.5, "rise")

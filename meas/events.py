@@ -63,15 +63,21 @@ def scan_errors(events, reset_times):
     return errors
 
 
-def readout_reports(columns):
-    """(time, address) of every report in a run's readout columns, sampled at half the clock swing."""
+def readout_reports(columns, edge="rise"):
+    """(time, address) of every report in a run's readout columns, sampled at half the clock swing.
+
+    A run whose output is interpolated onto a coarse grid is read at the falling edge,
+    where the outputs have settled."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
     names = ["time", "v(clk)", "v(valid)"] + [f"v(addr{bit})" for bit in (3, 2, 1, 0)]
     missing = [name for name in names if name not in columns]
     if missing:
         raise MeasureError(f"readout columns missing: {' '.join(missing)}")
-    level = 0.5 * np.max(columns["v(clk)"])
+    top = np.max(columns["v(clk)"])
+    clock = columns["v(clk)"] if edge == "rise" else top - columns["v(clk)"]
     bits = [columns[name] for name in names[3:]]
-    return decode(columns["time"], columns["v(clk)"], columns["v(valid)"], bits, level)
+    return decode(columns["time"], clock, columns["v(valid)"], bits, 0.5 * top)
 
 
 def final_value(columns, prefix, width):

@@ -328,6 +328,23 @@ def test_readout_reports_and_final_count():
         events.readout_reports(columns)
 
 
+
+def test_readout_reports_at_the_falling_edge():
+    # the inverted clock falls where the plain one rises, mid-cycle, so the same
+    # addresses come out at the same times
+    t, clk, valid, bits = clocked([None, 5, None, 10, 9, None])
+    plain = {"time": t, "v(clk)": clk, "v(valid)": valid}
+    plain.update({f"v(addr{bit})": values for bit, values in zip((3, 2, 1, 0), bits)})
+    inverted = dict(plain, **{"v(clk)": 1.8 - clk})
+    rising = events.readout_reports(plain)
+    falling = events.readout_reports(inverted, edge="fall")
+    assert [address for _, address in falling] == [5, 10, 9]
+    assert [when for when, _ in falling] == pytest.approx([when for when, _ in rising])
+    # the clock steps between samples 5 ns apart, so each edge interpolates 2.5 ns early
+    assert [when for when, _ in falling] == pytest.approx([147.5e-9, 347.5e-9, 447.5e-9])
+    with pytest.raises(MeasureError):
+        events.readout_reports(plain, edge="both")
+
 # WRDATA FILES
 
 def test_load_reads_named_columns(tmp_path):
