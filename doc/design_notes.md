@@ -426,3 +426,10 @@ Routing, antenna and KLayout DRC violations are all 0. The flow has 315 cells af
 - Cause: mostly the host, not the tree. The same transistor benches, with the same figures, took 20 min 49 s and 7,941 s at 7804f06, where a `startup` run at tt took about 38 s with every core busy. On this host the deck of that run took 55 s alone, 70 s with four copies side by side and 74 s to 91 s with eight (`ngspice -b` on copies of its run folder from the CI run, with signoff's .spiceinit). Alone, this host takes 1.4 times as long as the earlier one did under a full load, and a full load here costs another 1.5 times. A `linearity` run took 155 s inside CI and 45 s with one other run beside it, with and without the compiled model loaded (`signoff sim signoff/pucsunspike.toml linearity --corner tt` in two clones), so the compiled model does not slow the runs.
 - Fix: none yet. The benches added since 7804f06 took about 7 minutes by their run folders. The extracted-array decks (`supply`, `pixel`, `powerup`, `pixel_array_rate`) do not yet factor with KLU as the array decks do, and their share of the memory traffic was not measured. The aim stands in signoff/pending.
 - Run: the CI run above, and the two `linearity` runs after it.
+
+## The noise deck's transient stopped at its first step
+
+- Failed: once a charging ramp was added to the noise deck, its transient stopped at 0.1 ns with "timestep too small" at every corner (`signoff sim signoff/pucsunspike.toml noise --corner tt`, and slow and fast).
+- Cause: the deck held its noise node at VTH through a 1e15 H inductor for the .noise operating point, and the transient had to integrate that inductor with the rest of the deck.
+- Fix: a noiseless sink takes the photocurrent out again and 1 Tohm holds the node near VTH. The resistor's noise is 0.13 fA/rtHz, under a tenth of the 10 pA shot noise. The transient then ran, and the ramp gave 31.0 fF at tt.
+- Run: the same command at the three corners.
