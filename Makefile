@@ -23,16 +23,28 @@ sim: all layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, and the logs are
-# printed whole afterwards in a fixed order so the output does not interleave.
+# The main configuration runs on all cores but one, and the two small ones side by side
+# with one core each. They end within about a quarter of an hour, and from then on the
+# runs no longer outnumber the cores. Each writes its own log, and the logs are printed
+# whole afterwards in a fixed order so the output does not interleave.
+CORES ?= $(shell nproc)
+SMALL_CONFIGS := signoff/crossings.toml signoff/pixel_array.toml
+MAIN_CONFIGS := $(filter-out $(SMALL_CONFIGS),$(CONFIGS))
+MAIN_CORES = $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
+
 check: all layout test
 	@mkdir -p build/check; rm -f build/check/*.status; \
-	for config in $(CONFIGS); do \
+	for config in $(MAIN_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; \
+		( $(SIGNOFF) run $$config -j $(MAIN_CORES) > build/check/$$name.log 2>&1; \
 		  echo $$? > build/check/$$name.status ) & \
 	done; \
-	echo "running $(notdir $(CONFIGS)) side by side, logs in build/check"; \
+	for config in $(SMALL_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config -j 1 > build/check/$$name.log 2>&1; \
+		  echo $$? > build/check/$$name.status ) & \
+	done; \
+	echo "running $(notdir $(MAIN_CONFIGS)) on $(MAIN_CORES) cores and $(notdir $(SMALL_CONFIGS)) on one each, logs in build/check"; \
 	wait; \
 	status=0; \
 	for config in $(CONFIGS); do \

@@ -63,9 +63,10 @@ croute_col1 col_n1 0 5f
 croute_col2 col_n2 0 5f
 croute_col3 col_n3 0 5f
 
-* The clock's corners cost most of the steps, and KLU factors the array's matrix in
-* half the time of the default solver.
-.option klu
+* The clock's corners cost most of the steps. KLU factors the array's matrix in half
+* the time of the default solver, and bypass skips the model of a device whose
+* terminals have not moved.
+.option klu bypass=1
 
 .control
 set num_threads=1

@@ -14,13 +14,13 @@ wrdata linearity_1n.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 
 alterparam iph=100p
 reset
-tran 20n 420u 0 20n
+tran 20n 420u 0 100n
 wrdata linearity_100p.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 
 * Three requests at the fast corner, with the drawn pd load and hot leakage, need 3.8 ms at 10 pA.
 alterparam iph=10p
 reset
-tran 200n 3.8m 0 200n
+tran 200n 3.8m 0 1u
 wrdata linearity_10p.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 .endc
 .end

@@ -62,6 +62,10 @@ ilight5 0 pd5 pwl(0 1n 41u 1n 41.1u 0)
 .ic v(xip.xarray.xpixel8_spike)=0 v(xip.xarray.xpixel8_busy)=0 v(xip.xarray.xpixel9_spike)=0 v(xip.xarray.xpixel9_busy)=0 v(xip.xarray.xpixel10_spike)=0 v(xip.xarray.xpixel10_busy)=0 v(xip.xarray.xpixel11_spike)=0 v(xip.xarray.xpixel11_busy)=0
 .ic v(xip.xarray.xpixel12_spike)=0 v(xip.xarray.xpixel12_busy)=0 v(xip.xarray.xpixel13_spike)=0 v(xip.xarray.xpixel13_busy)=0 v(xip.xarray.xpixel14_spike)=0 v(xip.xarray.xpixel14_busy)=0 v(xip.xarray.xpixel15_spike)=0 v(xip.xarray.xpixel15_busy)=0
 
+* Bypass skips the model of a device whose terminals have not moved, which is most of
+* the array at most steps, and KLU factors its matrix in half the time.
+.option klu bypass=1
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -53,6 +53,10 @@ xpd13 pd13 0 photodiode iph=10p
 xpd14 pd14 0 photodiode iph=10p
 xpd15 pd15 0 photodiode iph=10p
 
+* Bypass skips the model of a device whose terminals have not moved, which is most of
+* the array at most steps, and KLU factors its matrix in half the time.
+.option klu bypass=1
+
 .control
 set num_threads=1
 save v(vdd) v(pd5) v(row_n1) v(col_n1)

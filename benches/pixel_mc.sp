@@ -15,7 +15,7 @@ wrdata pixel_mc_1n.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 * Three requests at the fast corner, with the drawn pd load and hot leakage, need 3.8 ms at 10 pA.
 alterparam iph=10p
 reset
-tran 200n 3.8m 0 200n
+tran 200n 3.8m 0 1u
 wrdata pixel_mc_10p.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
 .endc
 .end

@@ -36,6 +36,10 @@ ccol3 col_n3 0 7f
 xpd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 0 photodiodes
 + iph5=1n
 
+* Bypass skips the model of a device whose terminals have not moved, which is most of
+* the array at most steps, and KLU factors its matrix in half the time.
+.option klu bypass=1
+
 .control
 set num_threads=1
 set wr_singlescale

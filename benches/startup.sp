@@ -27,6 +27,10 @@ vprobe_ramp probe_ramp 0 0.9
 xprobe_forced probe_forced xforced.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vprobe_forced probe_forced 0 0.9
 
+* Bypass skips the model of a device whose terminals have not moved, which is most of
+* the array at most steps, and KLU factors its matrix in half the time.
+.option klu bypass=1
+
 .control
 set num_threads=1
 save vprobe_ramp#branch vprobe_forced#branch
