@@ -26,11 +26,26 @@ xcore_n2g1 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xcore_n2g2 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcore_n2h1 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcore_n2h2 vpc vnc vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* n UT ln(K) across about 0.8 Mohm
-xres1 vr r1 vss sky130_fd_pr__res_high_po_0p35 l=200
-xres2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=200
-xres3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=200
-xres4 r3 vss vss sky130_fd_pr__res_high_po_0p35 l=200
+* n UT ln(K) across about 0.85 Mohm of n+ diffusion. Its sheet resistance spreads by 10%
+* over the corners against 14% for high-resistance poly, and its temperature coefficient
+* offsets part of UT at 0 C, so the slow corner keeps its tail current while the fast one
+* draws 10% less. Sixteen segments keep the junction capacitance on vr small.
+xres1 vr r1 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres2 r1 r2 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres3 r2 r3 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres4 r3 r4 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres5 r4 r5 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres6 r5 r6 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres7 r6 r7 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres8 r7 r8 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres9 r8 r9 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres10 r9 r10 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres11 r10 r11 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres12 r11 r12 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres13 r12 r13 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres14 r13 r14 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres15 r14 r15 vss sky130_fd_pr__res_generic_nd w=1 l=450
+xres16 r15 vss vss sky130_fd_pr__res_generic_nd w=1 l=450
 
 * START-UP
 * start is low after power-up, so xstart_inject feeds vnc until the core pulls vpc down

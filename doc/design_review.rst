@@ -85,7 +85,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - row model_agreement at every corner, and the schematic points at 1 nA, 100 pA and 10 pA on the three thresholds' sweeps (doc/sweeps.md, within 1.6%)
    * - The supply deck released all 16 pixels at one instant with one photocurrent, so they fired in lock-step and each line carried one request a period. At scattered phases the drawn array drew 4.455 uA, 4.015 uA and 5.094 uA at tt, slow and fast, 8% to 11% more.
      - high
-     - The deck lights each pixel at its own phase, with the pixels of a line far apart, and averages over one measured period after every pixel has fired. The tails are trimmed, each line has two pull-ups, and the reset gate's sink is switched. The fast corner keeps a margin under 5% (see ``signoff/pending``).
+     - The deck lights each pixel at its own phase, with the pixels of a line far apart, and averages over one measured period after every pixel has fired. The pixels' phases come from a flash at the start of each light, so the run is 28 us. The tails are trimmed, each line has two pull-ups, the reset gate's sink is switched, and the bias core's resistor is n+ diffusion, whose smaller corner spread lets the fast corner carry 12% to 15% less tail current for the same current at slow.
      - row supply at every process corner, on the scattered deck
    * - No bench powered the array up with the external reset low. The benches that start with reset low force every latch clear with ``.ic``.
      - low
@@ -105,7 +105,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - rows request_low at the corners and the passive crossings, pairing_mc
    * - CI on a clean clone failed after 63 min. The ``array`` deck had not finished after its 30 minute time-out, every bench stepped at 2 ns through quiet periods, and the three configurations ran one after another.
      - high
-     - Every transient has a step cap sized for its fastest edge and checked against 2 ns at tt. The ``array`` clock is driven from 100 ohm into 5 fF, the array decks factor with KLU, and ``make check`` runs the configurations side by side.
+     - Every transient has a step cap sized for its fastest edge and checked against 2 ns at tt. The ``array`` clock is driven from 100 ohm into 5 fF and starts shortly before the first spike, every deck of the extracted array factors with KLU and bypasses unmoved devices, and ``make check`` runs the configurations side by side with a share of the cores each.
      - the CI wall time and the CPU time of each bench, recorded at each landing
    * - The layout script is a placer and channel router, so every schematic change reshuffles the drawing and moves the extracted figures (a 5% wider sink shortened the requests by 20%).
      - medium

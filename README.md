@@ -62,7 +62,7 @@ The slow and fast supply figures are at their corners' process and passives, at 
 | `comparator` | cells/comparator.spice | PMOS-input five-transistor OTA in weak inversion, `pd` on the diode side, its pair and mirror written as their drawn W 1 um fingers, and a current-starved inverter that trips between about 0.45 V (fast) and 0.7 V (slow) |
 | `pixel` | cells/pixel.spice | comparator, a firing latch that alone reads it, NOR with a reset gate driver whose starved sink is switched off while the gate is driven, thick-oxide reset nfet, a request latch with a switched and cascoded ramp, read by an inverter, that sets the request width, and two open-drain request nfets |
 | `pixel_array` | cells/pixel_array.spice, layout/pixel_array.py | 16 pixels, pixel (r, c) on `pd{4r+c}`, and two pull-up units on each request line. This is the drawn core |
-| `bias` | cells/bias.spice | beta multiplier with K of 8 and a res_high_po resistor, its units written as W 2 um fingers so that a half unit is one finger of the same bin, start-up, and one diode reference for each bias line, made of the devices that mirror it |
+| `bias` | cells/bias.spice | beta multiplier with K of 8 and an n+ diffusion resistor (res_generic_nd), its units written as W 2 um fingers so that a half unit is one finger of the same bin, start-up, and one diode reference for each bias line, made of the devices that mirror it |
 | `sunspike` | cells/sunspike.spice | top level: `pixel_array` and `bias` |
 | `readout` | rtl/readout.sv | two-flop synchronisers, the event rule, masking of stuck lines and a saturating collision counter |
 | `spiking_pixel` | models/pixel.va | Verilog-A model of one pixel with its photodiode's capacitance and forward diode: a smooth threshold, the comparator's delay as a lag, and latches that hold the reset and the request for their fitted times |

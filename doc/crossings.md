@@ -1,6 +1,6 @@
 # Crossings
 
-The pixel's request width is a ramp current into a MOS gate capacitance. The ramp current is mirrored from `vbn_w` and so follows the bias cell's poly resistor, while the comparator, the latches and the request pull-downs follow the transistors. The three sign-off corners move resistors and transistors the same way, so we also run the shortest bench of each analog block at three crossings where they oppose each other or where the supply is low at the fast corner.
+The pixel's request width is a ramp current into a MOS gate capacitance. The ramp current is mirrored from `vbn_w` and so follows the bias cell's diffusion resistor, while the comparator, the latches and the request pull-downs follow the transistors. The three sign-off corners move resistors and transistors the same way, so we also run the shortest bench of each analog block at three crossings where they oppose each other or where the supply is low at the fast corner.
 
 | Crossing | Process | Supply | Temperature | Resistors, capacitors | Where it is defined |
 |---|---|---|---|---|---|

@@ -433,3 +433,64 @@ Routing, antenna and KLayout DRC violations are all 0. The flow has 315 cells af
 - Cause: the deck held its noise node at VTH through a 1e15 H inductor for the .noise operating point, and the transient had to integrate that inductor with the rest of the deck.
 - Fix: a noiseless sink takes the photocurrent out again and 1 Tohm holds the node near VTH. The resistor's noise is 0.13 fA/rtHz, under a tenth of the 10 pA shot noise. The transient then ran, and the ramp gave 31.0 fF at tt.
 - Run: the same command at the three corners.
+
+## The tail current followed the bias resistor's corner
+
+- Failed: the supply aim of 4.75 uA at ff, 1.8 V, 27 C (5% under the row) stayed missed after three attempts on the pixel, with 4.956 uA on the scattered deck (CI run of fda0b09).
+- Cause: the beta multiplier's core current is n UT ln(K) / R, and its high-resistance poly spreads from 14.8% low (passives low) to 13.8% high (passives high). The tails at the supply corner therefore carried 17% more than at tt, while at the slow corner, where passives are high and the temperature is 0 C, they carried about 20% less. The 0.5 us delay sets the tails at slow, so the fast corner paid for the resistor's spread.
+- Fix: the core resistor is n+ diffusion (`sky130_fd_pr__res_generic_nd`, 120 ohm/sq, 10% over the passive corners and +1420 ppm/K against +514 ppm/K for the poly), in 16 segments of W 1 um and L 450 um, 0.85 Mohm at 27 C. ngspice warns that it ignores the kit model's `tref`, so the coefficient is taken about 27 C rather than 30 C, which moves the resistance by 0.4%. An operating point of one segment gave 51.08 kohm, 53.10 kohm and 56.41 kohm at 0 C, 27 C and 70 C, so the coefficient does act. Its length was chosen on the single-pixel bench at slow, where the delay then came to 446 ns with the length scaled by 1.08 less and to 472 ns with the poly, so that the slow corner keeps the tail current that it had. The `startup` bench's tail probe gave 121.4 nA at slow (120.1 nA before), 145.2 nA at tt (154.9 nA), 178.1 nA at fast (209.9 nA), and 150.8 nA and 144.2 nA at the two crossings (154.4 nA and 164.2 nA). The start-up error stayed at 0.014% or less.
+- Result on the extracted array: supply 4.587 uA at fast on the deck of fda0b09. Delay 0.4859 us at slow (0.489 us before), 0.4194 us at tt and 0.3427 us at fast. Request low time 572.2 ns to 654.2 ns at slow, 525.8 ns to 611.9 ns at tt, 468.7 ns to 557.7 ns at fast and 408.0 ns to 471.7 ns at ff, 1.62 V, 70 C (348 ns to 403 ns before), with no pairing error. The drawn rate at slow was 106.39 kHz and the power-up run at fast gave no dark line.
+- Run: the single-pixel deck written by `signoff sim signoff/pucsunspike.toml pixel_mc --corner slow --samples 0`, rewritten to save the comparator nodes, outside the tree; then `signoff sim signoff/pucsunspike.toml startup --corner tt,slow,fast -j 3`, `signoff sim signoff/crossings.toml startup --corner slow_cold_passives_fast,fast_hot_passives_slow -j 2`, `signoff sim signoff/pucsunspike.toml supply --corner fast`, `signoff sim signoff/pucsunspike.toml pixel --corner slow,fast -j 2` and `--corner tt`, `signoff sim signoff/pucsunspike.toml powerup --corner fast` and `signoff sim signoff/pixel_array.toml pixel_array_rate --corner slow`.
+
+## Where the delay at slow goes
+
+On the single-pixel bench at ss, 1.62 V, 0 C the OTA output reached 0.3 V 209 ns after `pd` crossed VTH, and the starved inverter's output reached half supply 233 ns later, with the OTA output at 0.71 V. Both parts are the OTA charging its own output from rest with the small differential current of a slow ramp. A second starved pull-down on the inverter saved 16 ns, a wider inverter nfet cost 6 ns to 28 ns, and a feedback nfet from the OTA output to the mirror gate, with or without a starved source, either latched the comparator or cost up to 26 ns. None of these went in.
+
+## A fourth attempt at the request width
+
+- Tried: with the n+ diffusion resistor the ramp sink's corner spread narrowed, so the `vbn_w` reference was given six diode fingers instead of seven, which lifts the sink current by a sixth.
+- Result: the two passive crossings gave 426.2 ns to 491.2 ns (slow_cold_passives_fast) and 539.9 ns to 622.9 ns (fast_hot_passives_slow). The top end still misses 600 ns, because at ff, 70 C and passives high the diffusion gives 12% less current than the poly did. The reference went back to seven fingers.
+- Run: `signoff sim signoff/crossings.toml pixel --corner slow_cold_passives_fast,fast_hot_passives_slow -j 2`.
+
+## Phases from a flash in the supply deck
+
+The supply deck used to light pixel k at its own time, a sixteenth of the 0.15 V period apart, so the lights alone took one period and the run 35 us. Now every pixel is lit at 2.1 us and its light opens with a 10 nA flash of 45 ns per phase step, which puts `pd` that much nearer VTH. The phases are the same 4 column + 3 row steps modulo 16 as before. The first firings then spread over one period, pixel 7 first and pixel 0 last. VTH steps to 0.25 V at 16 us and the run ends at 28 us. The 0.15 V window is one period of pixel 7 that ends at the step, and it starts 1.64 us (fast) and 1.44 us (tt) after pixel 0's first reset (`settle_us`).
+
+| Figure at ff, 1.8 V, 27 C | old deck | flash deck |
+|---|---|---|
+| `idd_ua` (uA) | 4.587 | 4.611 |
+| `idd_vth_150mv_ua` (uA) | 5.290 | 5.264 |
+| `period_us`, `period_vth_150mv_us` (us) | 9.062, 6.259 | 9.051, 6.249 |
+
+At tt the flash deck gave 4.172 uA and 4.790 uA. A first try with 33 ns steps spread the first firings over only two thirds of a period, so pixel 7's third reset fell after the step and the 0.15 V period came out at 7.67 us, and the window started 0.23 us after pixel 0's first reset. The old deck ran without the bypass option of the note below and the flash deck with it, which by that note moves the supply by up to 0.7%.
+
+Run: `signoff sim signoff/pucsunspike.toml supply --corner fast,tt -j 2`.
+
+## Step caps of the slow single-pixel runs
+
+The 100 pA and 10 pA transients of `linearity` and `pixel_mc` had caps of 20 ns and 200 ns, so a 3.8 ms run at 10 pA took 19,898 steps. We reran the 10 pA and 100 pA parts of the nominal `pixel_mc` deck at tt (schematic pixel, deck of fda0b09, outside the tree) with other caps.
+
+| Run | Cap | Rate | First request low | Accepted steps | CPU (s) |
+|---|---|---|---|---|---|
+| 10 pA | 20 ns | 1132.15 Hz | 583.9 ns | 190,720 | 176.6 |
+| 10 pA | 200 ns | 1131.93 Hz | 583.9 ns | 19,898 | 20.8 |
+| 10 pA | 1 us | 1131.55 Hz | 584.1 ns | 4,808 | 10.4 |
+| 10 pA | 2 us | 1129.19 Hz | 582.5 ns | 2,827 | 6.2 |
+| 100 pA | 20 ns | 11,493.8 Hz | 578.2 ns | | 21.6 |
+| 100 pA | 100 ns | 11,499.6 Hz | 578.2 ns | | 7.7 |
+| 100 pA | 200 ns | 11,495.1 Hz | 583.1 ns | | 5.6 |
+
+The 10 pA runs now cap at 1 us (0.05% from the 20 ns run) and the 100 pA run at 100 ns (0.05%). A 200 ns cap at 100 pA moved the width by 0.8%, so it was not taken.
+
+## Bypass in the extracted-array decks
+
+- Found: on the first 10 us of the supply deck at tt, ngspice spent 56 s of its 92 s of analysis loading the models of the 1177 extracted devices and 23 s factoring (`rusage all`). KLU alone cut the factoring to 14 s. With bypass as well, which skips the model of a device whose terminals have not moved, loading took 42 s and factoring 10 s, and the analysis 60 s against 92 s. Expansion and parsing take a further 50 s before the first step in every run of the extracted array.
+- Fix: every deck that instantiates the extracted array sets `.option klu bypass=1`.
+- Check: the decks of the CI run of fda0b09 at tt, rerun with the option and the same post scripts. `supply` gave 4.338 uA against 4.318 uA, 4.926 uA against 4.891 uA at VTH 0.15 V, and periods within 0.2%. `pixel_array_rate` gave 106.93 kHz against 106.97 kHz and 559.6 ns against 563.7 ns. `array` gave the same reports (4, 4, 5 and 5), one collision and no function error, and `array_scan` no address error. The largest move was 0.7%, on the supply.
+- Run: copies of the run folders of that CI run with `ngspice -b`, outside the tree.
+
+## The array run's idle clocks
+
+- Found: every clock period costs the array run about 50 accepted steps. After each corner of the clock pulse the step restarts near 4 ps and doubles back to the 10 ns cap (`wrdata` of the time points over 3.0 us to 3.1 us). A smooth tanh clock with no corners took 3,308 steps and 1,243 rejections over the first 4 us, against 2,268 and 280. A larger source resistance or route capacitance made the restart larger but added steps along the edge (3,444 steps with 1 kohm and 45 fF). So the cost is set by the number of clocks.
+- Fix: the `array` run starts its clock at 8 us and releases the readout at 8.2 us, over a microsecond before the brightest spot pixel first fires, and ends at 38 us, so that the dimmest pixel (0.8 nA) reports three times. At tt the spot pixels reported 3, 3, 3 and 4 times (row minimum 2) with no collision and no function error. The idle readout on a running clock is still run by `array_scan`, whose clock starts at 0.
+- Run: copies of the CI run's `array` folder at tt cut to 4 us, outside the tree, and `signoff sim signoff/pucsunspike.toml array --corner tt`.
