@@ -112,8 +112,10 @@ def simulate(run, name, text, data):
     with open(log, "w") as output:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
+    # The kit's diffusion resistor warns that its junction diodes' IKR is too small, which
+    # only disables that high-injection term, so the time-step failure is matched in full.
     problems = [line for line in log.read_text().splitlines()
-                if re.search(r"error|aborted|too small|singular", line, re.IGNORECASE)]
+                if re.search(r"error|aborted|timestep too small|singular", line, re.IGNORECASE)]
     if status or problems or not result_file.is_file():
         detail = problems[0] if problems else f"exit status {status}"
         raise SimulationError(f"{deck.name}: {detail}, see {log}")

@@ -494,3 +494,10 @@ The 10 pA runs now cap at 1 us (0.05% from the 20 ns run) and the 100 pA run at 
 - Found: every clock period costs the array run about 50 accepted steps. After each corner of the clock pulse the step restarts near 4 ps and doubles back to the 10 ns cap (`wrdata` of the time points over 3.0 us to 3.1 us). A smooth tanh clock with no corners took 3,308 steps and 1,243 rejections over the first 4 us, against 2,268 and 280. A larger source resistance or route capacitance made the restart larger but added steps along the edge (3,444 steps with 1 kohm and 45 fF). So the cost is set by the number of clocks.
 - Fix: the `array` run starts its clock at 8 us and releases the readout at 8.2 us, over a microsecond before the brightest spot pixel first fires, and ends at 38 us, so that the dimmest pixel (0.8 nA) reports three times. At tt the spot pixels reported 3, 3, 3 and 4 times (row minimum 2) with no collision and no function error. The idle readout on a running clock is still run by `array_scan`, whose clock starts at 0.
 - Run: copies of the CI run's `array` folder at tt cut to 4 us, outside the tree, and `signoff sim signoff/pucsunspike.toml array --corner tt`.
+
+## The model bench read a kit warning as a failure
+
+- Failed: with the diffusion resistor, `signoff sim signoff/pucsunspike.toml model --corner fast,slow -j 2` gave no value at either corner. The bench stopped at its `release` deck on the line "xbias.xres16.xd1:ndiode: IKR too small - model effect disabled!".
+- Cause: the bench refuses any log line that matches "too small", meant for ngspice's time-step failure. The kit's resistor has two junction diodes per segment, and ngspice warns that their IKR is too small, which only switches off that high-injection term.
+- Fix: the bench matches "timestep too small". It then gave rate errors of 1.04% at tt, 1.40% at fast and 0.703% at slow.
+- Run: `signoff sim signoff/pucsunspike.toml model --corner tt,fast,slow -j 3`.
