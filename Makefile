@@ -17,7 +17,7 @@ build/pixel.osdi: models/pixel.va
 
 sim: all layout
 	@echo "Running the array bench (benches/array.sp) at tt on the extracted array with the"
-	@echo "co-simulated readout. It prints nothing until it ends, after about 7 minutes."
+	@echo "co-simulated readout. It prints nothing until it ends, after about 15 minutes."
 	$(SIGNOFF) sim signoff/pucsunspike.toml array --corner tt
 
 test:

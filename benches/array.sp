@@ -4,17 +4,13 @@ pucsunspike array with a 2 by 2 spot and the co-simulated readout
 .include readout_cosim.spice
 
 * CLOCK AND RESETS
-* The pixels leave reset at 1.5 us and the brightest first fires near 9.6 us. The clock
-* starts at 8 us and the readout leaves reset at 8.2 us, because every clock costs about
-* 50 steps of the whole array and the readout has nothing to sample before then. The
-* idle readout on a running clock is covered by the scan bench, whose clock starts at 0.
-* Each spot pixel then reports three times or more in the 300 clocks that follow.
-vclock clk_source 0 pulse(0 {vdd} 8.025u 3n 3n 47n 100n)
+* The readout leaves reset at 1 us and the pixels at 1.5 us, then 500 clocks follow.
+vclock clk_source 0 pulse(0 {vdd} 25n 3n 3n 47n 100n)
 * A clock buffer of 100 ohm into 5 fF of route. The edges stay at 3 ns because slower
 * ones let a rejected step run the co-simulated readout backwards in time.
 rclock clk_source clk 100
 cclock clk 0 5f
-vrst rst_source 0 pwl(0 0 8.2u 0 8.203u {vdd})
+vrst rst_source 0 pwl(0 0 1u 0 1.003u {vdd})
 rrst rst_source rst_n 1k
 crst rst_n 0 10f
 vreset reset_source 0 pwl(0 {vdd} 1.5u {vdd} 1.503u 0)
@@ -53,7 +49,7 @@ croute_col3 col_n3 0 5f
 set num_threads=1
 save v(clk) v(valid) v(addr3) v(addr2) v(addr1) v(addr0)
 + v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
-tran 10n 38u
+tran 10n 51.5u
 set wr_singlescale
 set wr_vecnames
 wrdata array.dat v(clk) v(valid) v(addr3) v(addr2) v(addr1) v(addr0)

@@ -1,7 +1,7 @@
 .subckt comparator inp inn out vbp vbn_s vbp_s vdd vss
 
 * OTA
-xtail common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 165 nA from vbp
+xtail common vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 145 nA from vbp (tt)
 * The pair and the mirror are drawn as two W 1 um fingers each, interdigitated with dummies,
 * and are written as those fingers because narrow devices are binned apart. The outer
 * device's sources share diffusion with the dummies, and the inner device's drains share one.

@@ -64,7 +64,7 @@ xidle_nh busy_n busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 
 * LATCH CLEAR DELAY
 xhold_sw hold_top busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on during the request
-xhold_p hold vbp hold_top vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 165 nA into the drawn hold net
+xhold_p hold vbp hold_top vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 145 nA into the drawn hold net (tt)
 * hold is emptied through a starved sink. Emptied in a nanosecond, it kicked the
 * firing latch, held low by 170 nA alone, into a false set (ff, 10 pA, one sample of 30).
 xhold_dis hold busy_n hold_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; empty at rest

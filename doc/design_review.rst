@@ -105,7 +105,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - rows request_low at the corners and the passive crossings, pairing_mc
    * - CI on a clean clone failed after 63 min. The ``array`` deck had not finished after its 30 minute time-out, every bench stepped at 2 ns through quiet periods, and the three configurations ran one after another.
      - high
-     - Every transient has a step cap sized for its fastest edge and checked against 2 ns at tt. The ``array`` clock is driven from 100 ohm into 5 fF and starts shortly before the first spike, every deck of the extracted array factors with KLU and bypasses unmoved devices, and ``make check`` runs the configurations side by side with a share of the cores each.
+     - Every transient has a step cap sized for its fastest edge and checked against 2 ns at tt. The ``array`` clock is driven from 100 ohm into 5 fF, every deck of the extracted array factors with KLU and bypasses unmoved devices, and ``make check`` runs the configurations side by side with a share of the cores each.
      - the CI wall time and the CPU time of each bench, recorded at each landing
    * - The layout script is a placer and channel router, so every schematic change reshuffles the drawing and moves the extracted figures (a 5% wider sink shortened the requests by 20%).
      - medium

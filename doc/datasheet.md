@@ -133,7 +133,7 @@ At 1 nA the shot noise of the photocurrent sets the jitter: a ramp of about 8 fC
 The pixel follows the octopus pixel of Design of a hybrid pixel for a digital sun sensor (section 3.2.3), carried from a 0.18 um process to SKY130 1.8 V devices. That work gives about 123 kHz at 1 nA and VTH 0.25 V, and 114 kHz to 127.5 kHz over its corners, which are context here and not limits. Each change below was forced by a simulation of this design.
 
 - Reset sizing against hot leakage at the dark end. The published pixel resets `pd` through a thin-oxide nfet with a NOR of external reset and spike. Here the reset is one thick-oxide nfet_g5v0d10v5 of W 0.42 um and L 2 um. At its minimum L of 0.5 um it leaks about 10 pA at ff and 70 C in the kit's model, and a 10 pA pixel never fired there (linearity bench at the fast corner, design notes "A 10 pA pixel never fired at the fast corner"). The longer channel holds more charge, and with a fast gate fall `pd` restarted 45 mV to 49 mV below ground (pixel bench, design notes "A 10 pA pixel never fired at the fast corner"). The reset gate now falls through a starved sink over about 110 ns, so the charge drains to ground and `pd` restarts 9.9 mV below ground at tt.
-- Comparator bias at the fast end. The published pixel sets the comparator's bias voltage by hand between 0.35 V and 0.55 V, higher light needing more current so that the comparator's delay does not limit the rate. Here a beta multiplier mirrors a fixed tail of about 165 nA into each OTA, sized for the 1 nA delay at the slow corner, where the delay was 0.554 us with a 90 nA tail (pixel bench at slow, design notes "Delay over 0.5 us at the slow corner"). The tails are two thirds of the array supply, so they are trimmed to the delay row and no further (design notes "Supply current with scattered phases").
+- Comparator bias at the fast end. The published pixel sets the comparator's bias voltage by hand between 0.35 V and 0.55 V, higher light needing more current so that the comparator's delay does not limit the rate. Here a beta multiplier mirrors a fixed tail of about 145 nA at tt into each OTA, sized for the 1 nA delay at the slow corner, where the delay was 0.554 us with a 90 nA tail (pixel bench at slow, design notes "Delay over 0.5 us at the slow corner"). The tails are two thirds of the array supply, so they are trimmed to the delay row and no further (design notes "Supply current with scattered phases"). The core's resistor is n+ diffusion rather than high-resistance poly. The poly's corner spread of 14% moved the tails with it, so the fast corner carried 17% more tail current than tt and drew 4.96 uA against the 4.75 uA that the supply is sized for. The diffusion spreads by 10% and its temperature coefficient offsets part of UT at 0 C, so the slow corner keeps its tails and the fast corner draws 4.61 uA (supply bench, design notes "The tail current followed the bias resistor's corner").
 - SKY130 junction and wire loads. The first drawing put 18.5 fF on the OTA output and 7.2 fF on `pd`, and the extracted array gave 87.5 kHz and 0.83 us of delay at tt (design notes "The drawn array's wiring loads"). The starved inverter is now drawn right above the mirror on one straight metal 2 line (1.65 fF of wiring on the OTA output), and the pair and mirror share their inner drains. Every device carries its junction areas, and the single-pixel benches carry the drawn wiring of every net (design notes "Comparator delay on the drawn array", "The single-pixel bench against the drawn pixel").
 - The regenerative firing stage. In the first cut the one-shot and the reset inverter each read the slowly moving output of the starved inverter through their own thresholds. At 10 pA, where `pd` crosses VTH at about 0.37 mV/us, the two paths split: at slow the reset fired while the request was 225 ns or none, and at ff, 1.62 V and 70 C one reset came with two requests (pixel_mc at slow, design notes "The firing decision split at 10 pA"). One firing latch now takes the decision, and the reset and the request follow it. Every mismatch sample at every corner pairs one request with each reset.
 - Pull-ups as current sources mirrored from the bias cell, two on each line, where the published array uses pull-ups on its request lines (Experimental characterisation of sun sensor prototypes for space navigation, section 3.2.1). Their current sets how fast a line rises after a request, and it is a quarter of the array's charge per spike (design notes "Charge drawn per spike").

@@ -489,11 +489,11 @@ The 10 pA runs now cap at 1 us (0.05% from the 20 ns run) and the 100 pA run at 
 - Check: the decks of the CI run of fda0b09 at tt, rerun with the option and the same post scripts. `supply` gave 4.338 uA against 4.318 uA, 4.926 uA against 4.891 uA at VTH 0.15 V, and periods within 0.2%. `pixel_array_rate` gave 106.93 kHz against 106.97 kHz and 559.6 ns against 563.7 ns. `array` gave the same reports (4, 4, 5 and 5), one collision and no function error, and `array_scan` no address error. The largest move was 0.7%, on the supply.
 - Run: copies of the run folders of that CI run with `ngspice -b`, outside the tree.
 
-## The array run's idle clocks
+## The array run's clocks
 
-- Found: every clock period costs the array run about 50 accepted steps. After each corner of the clock pulse the step restarts near 4 ps and doubles back to the 10 ns cap (`wrdata` of the time points over 3.0 us to 3.1 us). A smooth tanh clock with no corners took 3,308 steps and 1,243 rejections over the first 4 us, against 2,268 and 280. A larger source resistance or route capacitance made the restart larger but added steps along the edge (3,444 steps with 1 kohm and 45 fF). So the cost is set by the number of clocks.
-- Fix: the `array` run starts its clock at 8 us and releases the readout at 8.2 us, over a microsecond before the brightest spot pixel first fires, and ends at 38 us, so that the dimmest pixel (0.8 nA) reports three times. At tt the spot pixels reported 3, 3, 3 and 4 times (row minimum 2) with no collision and no function error. The idle readout on a running clock is still run by `array_scan`, whose clock starts at 0.
-- Run: copies of the CI run's `array` folder at tt cut to 4 us, outside the tree, and `signoff sim signoff/pucsunspike.toml array --corner tt`.
+- Found: every clock period costs the array run about 50 accepted steps. After each corner of the clock pulse the step restarts near 4 ps and doubles back to the 10 ns cap (`wrdata` of the time points over 3.0 us to 3.1 us). With the source resistance at 1 mohm the restart was 1 ps. A smooth tanh clock with no corners took 3,308 steps and 1,243 rejections over the first 4 us, against 2,268 and 280, and 1 kohm into 45 fF took 3,444 steps. So the cost is set by the number of clocks.
+- Tried and taken out: a clock that started at 8 us, shortly before the first spike, with the run ended at 38 us. At every corner the spot pixels reported 3, 3, 3 and 4 times with no collision, and the run took 584 s to 615 s in the CI run of b381e25, against 1,161 s to 1,259 s for the whole run at fda0b09. But the specification runs the array for 500 readout cycles, and that run gave 300, so the deck went back to its 500 cycles from the start of the run, with bypass the only change.
+- Run: copies of the CI run's `array` folder at tt cut to 4 us, outside the tree, `signoff sim signoff/pucsunspike.toml array --corner tt` and the CI run of b381e25.
 
 ## The model bench read a kit warning as a failure
 
