@@ -501,3 +501,9 @@ The 10 pA runs now cap at 1 us (0.05% from the 20 ns run) and the 100 pA run at 
 - Cause: the bench refuses any log line that matches "too small", meant for ngspice's time-step failure. The kit's resistor has two junction diodes per segment, and ngspice warns that their IKR is too small, which only switches off that high-injection term.
 - Fix: the bench matches "timestep too small". It then gave rate errors of 1.04% at tt, 1.40% at fast and 0.703% at slow.
 - Run: `signoff sim signoff/pucsunspike.toml model --corner tt,fast,slow -j 3`.
+
+## A fault patch that no longer applied
+
+- Failed: the CI run of df84310 met all 22 rows but failed its faults, because the `vbp_s_reference_long` patch did not apply ("1 out of 1 hunk FAILED").
+- Cause: the patch carries the line it changes whole, and the comment on that line had been brought to the diffusion resistor's 43 nA.
+- Fix: the patch was written again from the present cell. `signoff run signoff/pucsunspike.toml --only faults -j 6` then caught it, with model_agreement at 19.4% at fast against 10%.
