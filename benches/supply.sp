@@ -4,9 +4,9 @@ pucsunspike array supply current with every pixel at 1 nA, lit at scattered phas
 
 * PHASE STEP
 * Each pixel's light opens with a 10 nA flash whose length is its phase in steps of
-* 45 ns. The flash leaves pd a sixteenth of the charge to VTH 0.15 V higher for each
-* step, so the first firings spread over one period without waiting one period to light
-* every pixel.
+* 45 ns. Each step brings the first firing about 0.34 us forward, so the first firings
+* spread over about 5 us of the 6.3 us period at VTH 0.15 V without waiting a period to
+* light every pixel.
 .param step=45n
 
 * EXTERNAL RESET

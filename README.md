@@ -18,28 +18,28 @@ pucsunspike is a 4 by 4 array of self-resetting spiking pixels for the digital s
 
 ## Results
 
-The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `powerup`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`, `model`) run the schematic pixel, written as its drawn fingers, with the extracted wiring capacitance of every net and the couplings over 1 fF as bench capacitors. The `model` bench fits the Verilog-A pixel model from that pixel's block benches at each corner and compares the two. The readout is judged by its self-checking bench and reset test in Icarus and by the stock OpenROAD flow on sky130hd. Every figure below is from the `signoff run` inside `.ci/run` on a fresh clone of this tree at commit fda0b09, which passed in 44 min 25 s wall (18,264 s user CPU) on 8 cores. That is over the 30 minute aim. The same transistor benches passed in 20 min 49 s (7,941 s) at commit 7804f06 with the same figures, and on the host of this run a `linearity` run took 155 s inside CI against 45 s with the other cores idle, so most of the difference is the host under a full load. The benches added since then took about 7 minutes by their run folders (`model` 80 s over three corners, `readout_flow` 286 s, the two Icarus benches 1 s, and the two new faults 67 s). The datasheet (doc/datasheet.md) gives the same figures with minimum, typical and maximum, the curves and a noise estimate.
+The pixel array is the extracted layout in every bench that instantiates it (`pixel`, `supply`, `powerup`, `array`, `array_scan`, `startup`). The bias cell is simulated from its schematic. The single-pixel benches (`linearity`, `pixel_mc`, `model`) run the schematic pixel, written as its drawn fingers, with the extracted wiring capacitance of every net and the couplings over 1 fF as bench capacitors. The `model` bench fits the Verilog-A pixel model from that pixel's block benches at each corner and compares the two. The readout is judged by its self-checking bench and reset test in Icarus and by the stock OpenROAD flow on sky130hd. Every figure below is from the `signoff run` inside `.ci/run` on a fresh clone of this tree at commit 4919e19, which passed in 25 min 46 s wall (9,863 s user CPU) on 8 cores. Each of the three `array` runs took about 875 s, over the 10 minute aim for a single run, and every other run took 550 s or less (signoff/pending, `ci_time`). The datasheet (doc/datasheet.md) gives the same figures with minimum, typical and maximum, the curves and a noise estimate.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| spike rate at 1 nA, VTH 0.25 V (kHz, extracted) | at least 90 | 107.0 | 106.5 | 107.2 |
-| threshold crossing to request edge (us, extracted) | at most 0.5 | 0.403 | 0.489 | 0.309 |
-| request low time at 1 nA, 100 pA and 10 pA (ns, extracted) | 250 to 1000 | 496 to 576 | 578 to 661 | 395 to 468 |
+| spike rate at 1 nA, VTH 0.25 V (kHz, extracted) | at least 90 | 106.9 | 106.4 | 107.1 |
+| threshold crossing to request edge (us, extracted) | at most 0.5 | 0.419 | 0.486 | 0.343 |
+| request low time at 1 nA, 100 pA and 10 pA (ns, extracted) | 250 to 1000 | 526 to 612 | 567 to 649 | 467 to 544 |
 | resets without one request, or requests without a reset (extracted) | 0 | 0 | 0 | 0 |
-| `pd` after reset (mV, extracted) | budget -60 | -9.9 | -12.6 | -8.2 |
-| rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | 0.986 | 0.987 | 0.867 |
-| rate per unit current at 1 nA over 100 pA | 0.8 to 1.2 | 0.949 | 0.942 | 0.967 |
-| relative sigma of the 1 nA rate, 30 samples | at most 0.03 | 0.0142 | 0.0139 | 0.0146 |
-| relative sigma of the 10 pA rate, 30 samples (stretch) | at most 0.12 | 0.0169 | 0.0169 | 0.0242 |
+| `pd` after reset (mV, extracted) | budget -60 | -9.2 | -12.9 | -6.4 |
+| rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | 0.985 | 0.988 | 0.869 |
+| rate per unit current at 1 nA over 100 pA | 0.8 to 1.2 | 0.946 | 0.943 | 0.962 |
+| relative sigma of the 1 nA rate, 30 samples | at most 0.03 | 0.0190 | 0.0190 | 0.0190 |
+| relative sigma of the 10 pA rate, 30 samples (stretch) | at most 0.12 | 0.0205 | 0.0205 | 0.0315 |
 | pairing errors in every mismatch sample | 0 | 0 | 0 | 0 |
-| array supply at 1.8 V, 27 C, pixels lit at scattered phases (uA, extracted) | at most 5 | 4.32 | 3.88 | 4.96 |
-| the same at VTH 0.15 V (uA, extracted, printed only) | | 4.89 | 4.37 | 5.63 |
-| the same with the external reset high (uA, extracted, printed only) | | 2.96 | 2.66 | 3.41 |
+| array supply at 1.8 V, 27 C, pixels lit at scattered phases (uA, extracted) | at most 5 | 4.17 | 3.87 | 4.61 |
+| the same at VTH 0.15 V (uA, extracted, printed only) | | 4.79 | 4.41 | 5.26 |
+| the same with the external reset high (uA, extracted, printed only) | | 2.78 | 2.62 | 2.98 |
 | dark lines active after power-up with reset low (extracted) | 0 | 0 | 0 | 0 |
 | spot run errors, 500 cycles (extracted) | 0 | 0 | 0 | 0 |
 | scan run errors, every pixel in turn (extracted) | 0 | 0 | 0 | 0 |
-| bias current error after a 1 ms ramp (%) | at most 5 | 0.007 | 0.014 | 0.007 |
-| model against schematic, spike rate at 1 nA (%, model) | at most 10 | 1.06 | 0.71 | 1.49 |
+| bias current error after a 1 ms ramp (%) | at most 5 | 0.007 | 0.014 | 0.008 |
+| model against schematic, spike rate at 1 nA (%, model) | at most 10 | 1.04 | 0.70 | 1.40 |
 
 The readout's figures come from runs with no process corner:
 
@@ -53,7 +53,7 @@ The readout's figures come from runs with no process corner:
 
 The flow's slow corner is the ss library at 1.60 V and -40 C and its fast corner the ff library at 1.95 V and 100 C. The setup slack is against a 10 ns bound that the constraints put on the asynchronous request lines and reset into the synchronisers' first stage; the worst path from a register to an output has about 77 ns of slack.
 
-The slow and fast supply figures are at their corners' process and passives, at 1.8 V and 27 C. At ff, 1.62 V, 70 C the request low time is 347.7 ns to 403.2 ns with no pairing error. The spot run reported addresses 5 and 6 four times each and 9 and 10 five times each, with no other address, at every corner; it counted 1 collision at tt and fast and 2 at slow. In the power-up run the dark lines came up at 22.2 us, 26.7 us and 17.9 us after a 20 us ramp, and the lit pixel then ran at 107.0 kHz, 106.5 kHz and 107.2 kHz. Every row of the specification is met. The planted faults were each caught: the start-up injector left off (bias_startup), a missing via in the drawn array (pixel_array's LVS), the `vbp_s` reference written at L 20 um (model_agreement, because the pixel then resets more than once a firing), and a collision counter that wraps (readout_bench). Two aims are not met, and stand in signoff/pending after three recorded attempts each: the supply is sized for 4.75 uA at fast (5% under the row) and draws 4.96 uA, and the request width is sized for 300 ns to 600 ns and reaches 661.2 ns at slow since each line has two pull-ups. The two passive crossings (signoff/crossings.toml, request low 426.1 ns to 625.6 ns, bias start-up error at most 0.010%) and the drawn array on its own (signoff/pixel_array.toml, DRC and LVS clean, 106.4 kHz to 107.2 kHz over the three corners) are recorded in doc/crossings.md and below.
+The slow and fast supply figures are at their corners' process and passives, at 1.8 V and 27 C. At ff, 1.62 V, 70 C the request low time is 406.7 ns to 470.3 ns with no pairing error. The spot run reported addresses 5 and 6 four times each and 9 and 10 five times each, with no other address, and counted 1 collision at every corner. In the power-up run the bias came up at 25.1 us, 31.3 us and 19.5 us after the start of a 20 us ramp, and the lit pixel then ran at 106.8 kHz, 106.5 kHz and 107.1 kHz. Every row of the specification is met. The planted faults were each caught: the start-up injector left off (bias_startup), a missing via in the drawn array (pixel_array's LVS), the `vbp_s` reference written at L 20 um (model_agreement, because the pixel then resets more than once a firing), and a collision counter that wraps (readout_bench). The supply, sized for 4.75 uA at fast (5% under the row), draws 4.61 uA since the bias core's resistor is n+ diffusion. Two aims are not met and stand in signoff/pending: the request width is sized for 300 ns to 600 ns and reaches 670.5 ns at ff, 1.98 V, 70 C with passives high (four recorded attempts), and CI aims at no run over 10 minutes, which the `array` runs miss. The two passive crossings (signoff/crossings.toml, request low 459.9 ns to 670.5 ns, bias start-up error at most 0.011%) and the drawn array on its own (signoff/pixel_array.toml, DRC and LVS clean, 106.4 kHz to 107.1 kHz over the three corners) are recorded in doc/crossings.md and below.
 
 ## Blocks
 
@@ -86,7 +86,7 @@ make sim        # the whole array at the typical corner, with the reported addre
 .ci/run         # installs what it needs, then runs the tests and signoff (make check)
 ```
 
-`make sim` runs one bench on one core and prints nothing until it ends, after about 9 minutes (its run took 1,161 s in the CI run above and 511 s in that of 7804f06, with every core busy). `make` builds the co-simulated readout and compiles the pixel model with OpenVAF, `make layout` draws the array into build/gds/pixel_array.gds, `make test` runs the measurement tests alone, and `make check` runs them and then `signoff run` on each configuration in signoff/, side by side, each into its own log under build/check, which is printed whole once all have ended: the main one (signoff/pucsunspike.toml), the drawn array on its own with DRC and LVS (signoff/pixel_array.toml) and the two passive crossings (signoff/crossings.toml).
+`make sim` runs one bench on one core and prints nothing until it ends, after about 15 minutes (its run took 872 s in the CI run above, with every core busy, and 789 s for the same deck on the circuit of fda0b09 with about eight other runs beside it). `make` builds the co-simulated readout and compiles the pixel model with OpenVAF, `make layout` draws the array into build/gds/pixel_array.gds, `make test` runs the measurement tests alone, and `make check` runs them and then `signoff run` on each configuration in signoff/, side by side (the main one on all cores but one, the two small ones on one core each), each into its own log under build/check, which is printed whole once all have ended: the main one (signoff/pucsunspike.toml), the drawn array on its own with DRC and LVS (signoff/pixel_array.toml) and the two passive crossings (signoff/crossings.toml).
 
 Records too long for CI are make targets whose results are committed with their generators:
 

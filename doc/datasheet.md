@@ -9,7 +9,7 @@ These are engineering notes. Every figure says where it comes from:
 - model: the Verilog-A pixel (models/pixel.va) with parameters fitted at the same corner;
 - flow: the readout through the stock OpenROAD flow on sky130hd.
 
-Unless a line says otherwise, a figure is from the `signoff run` of CI on a fresh clone at commit fda0b09.
+Unless a line says otherwise, a figure is from the `signoff run` of CI on a fresh clone at commit 4919e19. The curves, the spike and the records of make targets outside CI say where they come from.
 
 ## Ports
 
@@ -55,19 +55,19 @@ The period at 1 nA and VTH 0.25 V is about 9.3 us: about 8.8 us of ramp, 0.4 us 
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| spike rate at 1 nA, VTH 0.25 V | 106.5 | 107.0 | 107.2 | kHz | extracted |
-| threshold crossing to request edge at 1 nA | 0.309 | 0.403 | 0.489 | us | extracted |
-| request low time at 1 nA, 100 pA and 10 pA | 395 | 496 to 576 | 661 | ns | extracted |
-| `pd` after reset | -12.6 | -9.9 | -8.2 | mV | extracted |
-| rate per unit current at 10 pA over 100 pA | 0.867 | 0.986 | 0.987 | | schematic |
-| rate per unit current at 1 nA over 100 pA | 0.942 | 0.949 | 0.967 | | schematic |
-| relative sigma of the 1 nA rate, 30 samples | 0.0139 | 0.0142 | 0.0146 | | schematic |
-| relative sigma of the 10 pA rate, 30 samples | 0.0169 | 0.0169 | 0.0242 | | schematic |
-| array supply, 16 pixels at 1 nA at scattered phases, 1.8 V, 27 C | 3.88 | 4.32 | 4.96 | uA | extracted |
-| the same at VTH 0.15 V | 4.37 | 4.89 | 5.63 | uA | extracted |
-| the same with the external reset high | 2.66 | 2.96 | 3.41 | uA | extracted |
+| spike rate at 1 nA, VTH 0.25 V | 106.4 | 106.9 | 107.1 | kHz | extracted |
+| threshold crossing to request edge at 1 nA | 0.343 | 0.419 | 0.486 | us | extracted |
+| request low time at 1 nA, 100 pA and 10 pA | 467 | 526 to 612 | 649 | ns | extracted |
+| `pd` after reset | -12.9 | -9.2 | -6.4 | mV | extracted |
+| rate per unit current at 10 pA over 100 pA | 0.869 | 0.985 | 0.988 | | schematic |
+| rate per unit current at 1 nA over 100 pA | 0.943 | 0.946 | 0.962 | | schematic |
+| relative sigma of the 1 nA rate, 30 samples | 0.0190 | 0.0190 | 0.0190 | | schematic |
+| relative sigma of the 10 pA rate, 30 samples | 0.0205 | 0.0205 | 0.0315 | | schematic |
+| array supply, 16 pixels at 1 nA at scattered phases, 1.8 V, 27 C | 3.87 | 4.17 | 4.61 | uA | extracted |
+| the same at VTH 0.15 V | 4.41 | 4.79 | 5.26 | uA | extracted |
+| the same with the external reset high | 2.62 | 2.78 | 2.98 | uA | extracted |
 | bias current error after a 1 ms supply ramp | | 0.007 | 0.014 | % | schematic bias, extracted array |
-| model rate against transistors at 1 nA | 0.71 | 1.06 | 1.49 | % | model and schematic |
+| model rate against transistors at 1 nA | 0.70 | 1.04 | 1.40 | % | model and schematic |
 | period jitter at 1 nA, estimate | 0.50 | 0.50 | 0.50 | % rms | schematic, .noise |
 | period jitter at 10 pA, estimate | 0.65 | 0.66 | 0.66 | % rms | schematic, .noise |
 | readout setup slack at 10 MHz, 5% derate | 9.370 | | 9.832 | ns | flow |
@@ -77,9 +77,9 @@ The period at 1 nA and VTH 0.25 V is about 9.3 us: about 8.8 us of ramp, 0.4 us 
 | pixel | | 89.7 x 37.7 | | um | layout |
 | array with its pull-ups | | 379.7 x 158.8 | | um | layout |
 
-The min and max columns are over tt, slow and fast. The flow's two columns are its own corners, the ss library at 1.60 V and -40 C and the ff library at 1.95 V and 100 C, both outside the operating range. The jitter, spot and resolution rows are from make targets outside CI (below). The spike rate misses the specification's 120 kHz stretch aim at every corner.
+The min and max columns are over tt, slow and fast. The flow's two columns are its own corners, the ss library at 1.60 V and -40 C and the ff library at 1.95 V and 100 C, both outside the operating range. The jitter, spot and resolution rows are from make targets outside CI (below). They and the rate sweeps were made at fda0b09, before the bias core's resistor became n+ diffusion, and were not rerun since. The spike rate misses the specification's 120 kHz stretch aim at every corner.
 
-The request low time is sized for 300 ns to 600 ns and reaches 661 ns at the slow corner, and the supply is sized for 4.75 uA at fast and draws 4.96 uA. Both meet the specification's limits (250 ns to 1 us, 5 uA) and stand as open aims in signoff/pending, each after three recorded attempts. At ff, 1.62 V and 70 C the request low time is 347.7 ns to 403.2 ns (extracted), and at the two passive crossings it is 426.1 ns to 625.6 ns (doc/crossings.md, extracted).
+The supply is sized for 4.75 uA at fast and draws 4.61 uA. The request low time is sized for 300 ns to 600 ns and reaches 649 ns at the slow corner. It meets the specification's 250 ns to 1 us and stands as an open aim in signoff/pending after four recorded attempts. At ff, 1.62 V and 70 C the request low time is 406.7 ns to 470.3 ns (extracted), and at the two passive crossings it is 459.9 ns to 670.5 ns (doc/crossings.md, extracted).
 
 ## Curves
 
@@ -87,7 +87,7 @@ Rate against photocurrent at the three thresholds, from the model at tt, with sc
 
 ![rate against photocurrent](sweeps.png)
 
-One spike of pixel 5 in the extracted array at tt, 1 nA and VTH 0.25 V: `pd` (scaled by 4), the reset gate and the row line. The reset gate rises with the request edge, holds `pd` at ground, and falls from 90% to 10% of the supply over 110 ns through its starved sink, so that the reset channel's charge drains to ground. The row line rises at the pull-ups' constant current. Made by `make spike` (a `signoff sim` of the pixel bench at tt and plots/spike.py).
+One spike of pixel 5 in the extracted array at tt, 1 nA and VTH 0.25 V: `pd` (scaled by 4), the reset gate and the row line. The reset gate rises with the request edge, holds `pd` at ground, and falls from 90% to 10% of the supply over 110 ns through its starved sink, so that the reset channel's charge drains to ground. The row line rises at the pull-ups' constant current. Made by `make spike` (a `signoff sim` of the pixel bench at tt and plots/spike.py) at fda0b09, before the resistor change.
 
 ![one spike](spike.png)
 

@@ -454,7 +454,7 @@ On the single-pixel bench at ss, 1.62 V, 0 C the OTA output reached 0.3 V 209 ns
 
 ## Phases from a flash in the supply deck
 
-The supply deck used to light pixel k at its own time, a sixteenth of the 0.15 V period apart, so the lights alone took one period and the run 35 us. Now every pixel is lit at 2.1 us and its light opens with a 10 nA flash of 45 ns per phase step, which puts `pd` that much nearer VTH. The phases are the same 4 column + 3 row steps modulo 16 as before. The first firings then spread over one period, pixel 7 first and pixel 0 last. VTH steps to 0.25 V at 16 us and the run ends at 28 us. The 0.15 V window is one period of pixel 7 that ends at the step, and it starts 1.64 us (fast) and 1.44 us (tt) after pixel 0's first reset (`settle_us`).
+The supply deck used to light pixel k at its own time, a sixteenth of the 0.15 V period apart, so the lights alone took one period and the run 35 us. Now every pixel is lit at 2.1 us and its light opens with a 10 nA flash of 45 ns per phase step, which puts `pd` that much nearer VTH. The phases are the same 4 column + 3 row steps modulo 16 as before. The first firings then spread over about 5 us of the 6.25 us period, pixel 7 first (2.98 us at fast) and pixel 0 last (8.11 us), about 0.34 us a step. VTH steps to 0.25 V at 16 us and the run ends at 28 us. The 0.15 V window is one period of pixel 7 that ends at the step, and it starts 1.64 us (fast) and 1.44 us (tt) after pixel 0's first reset (`settle_us`).
 
 | Figure at ff, 1.8 V, 27 C | old deck | flash deck |
 |---|---|---|
@@ -507,3 +507,28 @@ The 10 pA runs now cap at 1 us (0.05% from the 20 ns run) and the 100 pA run at 
 - Failed: the CI run of df84310 met all 22 rows but failed its faults, because the `vbp_s_reference_long` patch did not apply ("1 out of 1 hunk FAILED").
 - Cause: the patch carries the line it changes whole, and the comment on that line had been brought to the diffusion resistor's 43 nA.
 - Fix: the patch was written again from the present cell. `signoff run signoff/pucsunspike.toml --only faults -j 6` then caught it, with model_agreement at 19.4% at fast against 10%.
+
+## CI time after the bench changes
+
+`.ci/run` on a fresh clone of 4919e19 passed in 25 min 46 s wall, with 9,863 s of user CPU, against 44 min 25 s and 18,264 s at fda0b09. The seconds below are wall time of each run from its run folder's file times, summed over the runs of a bench, with every core busy.
+
+| Bench | Runs | 4919e19 (s) | longest (s) | fda0b09 (s) |
+|---|---|---|---|---|
+| `array` | 3 | 2,623 | 876 | 3,626 |
+| `supply` | 3 | 1,581 | 550 | 3,853 |
+| `pixel_mc` | 90 | 1,569 | 25 | 4,132 |
+| `array_scan` | 3 | 1,248 | 434 | 1,547 |
+| `pixel` | 4 | 906 | 242 | 2,590 |
+| `pixel_array_rate` | 3 | 764 | 309 | 1,511 |
+| crossings `pixel` | 2 | 728 | 485 | 1,541 |
+| `powerup` | 3 | 527 | 180 | 1,199 |
+| `readout_flow` | 1 | 231 | 231 | 286 |
+| `startup` | 3 | 132 | 48 | 226 |
+| crossings `startup` | 2 | 100 | 66 | 325 |
+| `linearity` | 3 | 67 | 23 | 436 |
+| `model` | 3 | 54 | 19 | 80 |
+| faults | 7 | 178 | 53 | 203 |
+
+- The main gain is that the three configurations no longer run 24 simulations on 8 cores. `make check` gives the main one all cores but one and the small ones a core each.
+- Still missed: each `array` run took about 875 s, over the 10 minutes asked of a single run and over a third of its 30 minute time-out. Its 500 readout cycles cost about 50 steps each (note "The array run's clocks"). Every other run took 550 s or less. The aim stays in signoff/pending as `ci_time`.
+- Run: the CI run above. That of df84310, on the same benches, took 29 min 13 s, with the array runs at 974 s to 984 s.
