@@ -34,14 +34,10 @@ MAIN_CORES = $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
 
 check: all layout test
 	@mkdir -p build/check; rm -f build/check/*.status; \
-	for config in $(MAIN_CONFIGS); do \
+	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run $$config -j $(MAIN_CORES) > build/check/$$name.log 2>&1; \
-		  echo $$? > build/check/$$name.status ) & \
-	done; \
-	for config in $(SMALL_CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run $$config -j 1 > build/check/$$name.log 2>&1; \
+		case " $(SMALL_CONFIGS) " in *" $$config "*) cores=1 ;; *) cores=$(MAIN_CORES) ;; esac; \
+		( $(SIGNOFF) run $$config -j $$cores > build/check/$$name.log 2>&1; \
 		  echo $$? > build/check/$$name.status ) & \
 	done; \
 	echo "running $(notdir $(MAIN_CONFIGS)) on $(MAIN_CORES) cores and $(notdir $(SMALL_CONFIGS)) on one each, logs in build/check"; \
