@@ -7,10 +7,10 @@ pucsunspike pixel rate under mismatch at 1 nA and 10 pA
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(row_n) v(col_n) v(xpixel.gate)
+save v(vdd) v(vth) v(pd) v(row_n) v(col_n) v(xpixel.gate)
 
 tran 2n 41u 0 10n
-wrdata pixel_mc_1n.dat v(vdd) v(row_n) v(col_n) v(xpixel.gate)
+wrdata pixel_mc_1n.dat v(vdd) v(vth) v(pd) v(row_n) v(col_n) v(xpixel.gate)
 
 * Three requests at the fast corner, with the drawn pd load and hot leakage, need 3.8 ms at 10 pA.
 alterparam iph=10p

@@ -13,6 +13,10 @@ def main():
     rate_10p = pixel.request_rate(runs["10p"], "v(row_n)", "first")
     print(f"rate_1n_khz = {rate_1n / 1e3:.5g}")
     print(f"rate_10p_hz = {rate_10p:.5g}")
+    columns = runs["1n"]
+    half = 0.5 * columns["v(vdd)"][-1]
+    delays = pixel.delays(columns["time"], columns["v(pd)"], columns["v(row_n)"], columns["v(vth)"][-1], half)
+    print(f"delay_1n_us = {max(delays) * 1e6:.4g}")
     errors = sum(pixel.run_pairing_errors(columns, "v(xpixel.gate)", ("v(row_n)", "v(col_n)"))
                  for columns in runs.values())
     print(f"pairing_errors = {errors}")

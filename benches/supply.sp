@@ -74,9 +74,10 @@ let idd_reset = -supply_reset * 1e6
 echo "idd_reset_ua = $&idd_reset"
 
 * VTH 0.15 V
-* One period of pixel 7 that ends at the step. Resets are taken from the rise of the
-* reset gate, because a neighbour's reset can kick a slowly rising pd back across a level.
-* Pixel 0 fires last, and its first reset must come before the window.
+* The row is judged here, where every pixel fires most often. The window is one period
+* of pixel 7 that ends at the step. Resets are taken from the rise of the reset gate,
+* because a neighbour's reset can kick a slowly rising pd back across a level. Pixel 0
+* fires last, and its first reset must come before the window.
 meas tran reset_first when v(xip.xarray.xpixel7_gate)=0.9 rise=1
 meas tran reset_third when v(xip.xarray.xpixel7_gate)=0.9 rise=3
 meas tran last_lit when v(xip.xarray.xpixel0_gate)=0.9 rise=1
@@ -86,7 +87,7 @@ meas tran supply_low avg vsupply#branch from=$&window_start to=16u
 let idd_low = -supply_low * 1e6
 let settle_us = (window_start - last_lit) * 1e6
 let period_low_us = period_low * 1e6
-echo "idd_vth_150mv_ua = $&idd_low"
+echo "idd_ua = $&idd_low"
 echo "period_vth_150mv_us = $&period_low_us"
 echo "settle_us = $&settle_us"
 
@@ -102,7 +103,7 @@ let window_end = 17.5u + period
 meas tran supply_avg avg vsupply#branch from=17.5u to=$&window_end
 let idd = -supply_avg * 1e6
 let period_us = period * 1e6
-echo "idd_ua = $&idd"
-echo "period_us = $&period_us"
+echo "idd_vth_250mv_ua = $&idd"
+echo "period_vth_250mv_us = $&period_us"
 .endc
 .end
