@@ -20,7 +20,7 @@ xfire_nr spike reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xfire_nh spike spike_n fire_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xfire_ns fire_mid fire_n fire_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xfire_nb fire_low vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 170 nA while fire_n crosses slowly
-xspike_p spike_n spike vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xspike_p spike_n spike vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, bounds the crowbar while spike rises
 xspike_n spike_n spike vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 
 * SPIKE BUFFER
@@ -65,6 +65,10 @@ xidle_nh busy_n busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * LATCH CLEAR DELAY
 xhold_sw hold_top busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on during the request
 xhold_p hold vbp hold_top vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 145 nA into the drawn hold net (tt)
+* Once the clear starts to pull spike down, xhold_fb lifts hold to the supply, which
+* cuts the pull-up chain within nanoseconds instead of the 50 ns that the starved ramp
+* takes from the nfet threshold to the pfet threshold.
+xhold_fb hold spike hold_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 * hold is emptied through a starved sink. Emptied in a nanosecond, it kicked the
 * firing latch, held low by 170 nA alone, into a false set (ff, 10 pA, one sample of 30).
 xhold_dis hold busy_n hold_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; empty at rest
@@ -88,21 +92,25 @@ xramp_pre timing ramp_en ramp_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 xramp_pre_s ramp_top vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 nA, keeps end high until the latch flips
 xramp_casc timing vbn_s ramp_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode, low threshold so the sink keeps over 0.1 V
 xramp_sw ramp_mid ramp_en ramp_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sink on during the request
-* The sink is written as its four drawn fingers. Narrow devices are binned apart, and one
+* The sink is written as its six drawn fingers. Narrow devices are binned apart, and one
 * device of W 6.56 um carried 16% to 37% more than the four fingers of the drawn array.
-xramp_sink1 ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; four sized for 300 ns to 600 ns over the corners
+xramp_sink1 ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; six sized for 300 ns to 600 ns over the corners
 xramp_sink2 ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; as xramp_sink1
 xramp_sink3 ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; as xramp_sink1
 xramp_sink4 ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; as xramp_sink1
+xramp_sink5 ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; as xramp_sink1
+xramp_sink6 ramp_tail vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; as xramp_sink1
 xramp_cap vss timing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate capacitance beside the drawn timing net
 
 * END OF REQUEST
 * An inverter on the ramp trips between the two thresholds, so its trip rises with the
 * supply and the ramp's swing grows less than with a trip at the nfet threshold. Its
-* crowbar lasts only while the ramp passes the trip.
+* crowbar lasts only while the ramp passes the trip. Both devices are long, which cuts
+* the crowbar to about a third of that at L 0.5 um, and their gates are part of the ramp's
+* capacitance.
 xend_sw end_top busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on during the request
-xend_p end timing end_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xend_n, trip below mid-supply
-xend_n end timing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum for the ramp load
+xend_p end timing end_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xend_n, trip below mid-supply
+xend_n end timing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long for the crowbar
 
 * REQUEST
 xrow row_n busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
