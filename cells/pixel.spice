@@ -72,7 +72,7 @@ xhold_fb hold spike hold_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 a
 * hold is emptied through a starved sink. Emptied in a nanosecond, it kicked the
 * firing latch, held low by 170 nA alone, into a false set (ff, 10 pA, one sample of 30).
 xhold_dis hold busy_n hold_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; empty at rest
-xhold_dis_s hold_tail vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 170 nA, about 35 ns
+xhold_dis_s hold_tail vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 170 nA, empties hold and hold_top in about 130 ns (ff)
 
 * RAMP
 * The ramp rests precharged and its sink is switched, so it draws nothing between spikes.
