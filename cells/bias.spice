@@ -59,8 +59,12 @@ xstart_hold start vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds start low thr
 * sky130 devices are binned apart and a W ratio would not hold. Ratios come from counting
 * units, or from longer diodes or diodes in series where a line needs less reference current.
 * A quarter unit is two half-unit fingers in series. Two devices in series carry 2% to 12%
-* more than half of one, so one device of each stack below is trimmed in length, which holds
-* every mirrored current within about 1% of what the whole and half units gave.
+* more than half of one, so one diode of each such branch below is trimmed in length, which
+* holds every mirrored current within about 1.3% of what the whole and half units gave.
+* vbn_s and vbp_pu keep their half units. Fed from a quarter unit, they sagged by 6.4 mV and
+* 10.7 mV on average with all 16 pixels firing at VTH 0.15 V (ff, 1.8 V, 27 C), against
+* 1.3 mV and 5.2 mV, because their diodes rectify the kicks of the starved stages and the
+* request lines, and the sag grows as the diode conductance falls.
 * The tails carry two core units, because 90 nA tails missed the 0.5 us delay at the slow
 * corner. A half unit into four tail devices in series sets them.
 xref_vbp_n vbp vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, a whole one took 43 nA more
@@ -69,17 +73,13 @@ xref_vbp_p2 vbp_mid1 vbp vbp_mid2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as
 xref_vbp_p3 vbp_mid2 vbp vbp_mid3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the OTA tail
 xref_vbp_p4 vbp_mid3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.57 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shorter, holds the tails within 0.2% at slow and 1.3% elsewhere
 
-* The starved pull-downs take a quarter unit into seven devices in series, each as a
-* pull-down, which sets them near seven times the line current.
-xref_vbn_s_p1 vbn_s vpc vbn_s_top vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit with xref_vbn_s_p2
-xref_vbn_s_p2 vbn_s_top vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xref_vbn_s_p1
+* The starved pull-downs need no precise ratio. A half unit into four devices in series, each
+* as a pull-down, sets them near four times the line current.
+xref_vbn_s_p vbn_s vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit
 xref_vbn_s_n1 vbn_s vbn_s vbn_s_mid1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
 xref_vbn_s_n2 vbn_s_mid1 vbn_s vbn_s_mid2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
 xref_vbn_s_n3 vbn_s_mid2 vbn_s vbn_s_mid3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
-xref_vbn_s_n4 vbn_s_mid3 vbn_s vbn_s_mid4 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
-xref_vbn_s_n5 vbn_s_mid4 vbn_s vbn_s_mid5 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
-xref_vbn_s_n6 vbn_s_mid5 vbn_s vbn_s_mid6 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
-xref_vbn_s_n7 vbn_s_mid6 vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=3.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; longer, trims the pull-downs to their former current
+xref_vbn_s_n4 vbn_s_mid3 vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as a pull-down
 
 xref_vbp_s_n1 vbp_s vnc vbp_s_low vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit with xref_vbp_s_n2, 22 nA
 xref_vbp_s_n2 vbp_s_low vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xref_vbp_s_n1
@@ -94,13 +94,9 @@ xref_vbn_w_n3 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=
 xref_vbn_w_n4 vbn_w vbn_w vbn_w_mid vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; half a finger with xref_vbn_w_n5
 xref_vbn_w_n5 vbn_w_mid vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2.8 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; longer, so the sink never falls below its former current
 
-xref_vbp_pu_n1 vbp_pu vnc vbp_pu_low vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; quarter unit with xref_vbp_pu_n2, 22 nA
-xref_vbp_pu_n2 vbp_pu_low vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xref_vbp_pu_n1
-xref_vbp_pu_p1 vbp_pu vbp_pu vbp_pu_mid1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; four pull-up units in series
-xref_vbp_pu_p2 vbp_pu_mid1 vbp_pu vbp_pu_mid2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; as one pull-up unit
-xref_vbp_pu_p3 vbp_pu_mid2 vbp_pu vbp_pu_mid3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; as one pull-up unit
-xref_vbp_pu_p4 vbp_pu_mid3 vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; longer, trims the pull-ups to their former current
-
+xref_vbp_pu_n vbp_pu vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, 43 nA
+xref_vbp_pu_p1 vbp_pu vbp_pu vbp_pu_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; two pull-up units in series
+xref_vbp_pu_p2 vbp_pu_mid vbp_pu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; as one pull-up unit
 * Each request pulls a row and a column line down through the pull-ups' gate overlap, which
 * kicked vbp_pu by about 28 mV for microseconds and slowed the rise of any other line then
 * released. The pull-ups' own gates hold about 0.2 pF; 2.8 pF of pfet gate to vdd held the
