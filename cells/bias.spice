@@ -85,7 +85,7 @@ xref_vbp_s_n1 vbp_s vnc vbp_s_low vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as
 xref_vbp_s_n2 vbp_s_low vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xref_vbp_s_n1
 xref_vbp_s_p vbp_s vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.95 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, slightly short for the quarter unit's excess
 
-* The ramp sink is four fingers of W 1.64 um. Its diodes, fed by a half unit, are three such
+* The ramp sink is made of W 1.64 um fingers. Its diodes, fed by a half unit, are three such
 * fingers and a column of two in series, which counts as three and a half fingers.
 xref_vbn_w_p vbn_w vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half unit, a whole one into seven fingers took 41 nA more
 xref_vbn_w_n1 vbn_w vbn_w vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=2 ad=0.48 as=0.48 pd=3.9 ps=3.9 ; as a ramp sink finger
