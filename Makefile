@@ -15,10 +15,26 @@ build/pixel.osdi: models/pixel.va
 	mkdir -p build
 	openvaf $< -o $@
 
+# The run goes on in the background while its ngspice log is read once a minute for the
+# co-simulated readout's clock count, which is the only line ngspice writes during the
+# transient. The exit status is signoff's own.
+SIM_LOG := build/signoff/pucsunspike.sim.array/spec/array/tt/run.log
+
 sim: all layout
 	@echo "Running the array bench (benches/array.sp) at tt on the extracted array with the"
-	@echo "co-simulated readout. It prints nothing until it ends, after about 15 minutes."
-	$(SIGNOFF) sim signoff/pucsunspike.toml array --corner tt
+	@echo "co-simulated readout, 515 clocks in 51.5 us, for about ten minutes."
+	@$(SIGNOFF) sim signoff/pucsunspike.toml array --corner tt & run=$$!; \
+	trap 'kill $$run 2>/dev/null; exit 130' INT TERM; \
+	start=$$(date +%s); next=$$((start + 60)); \
+	while kill -0 $$run 2>/dev/null; do \
+		sleep 2; \
+		if [ $$(date +%s) -ge $$next ]; then \
+			next=$$((next + 60)); \
+			reached=$$(grep -h '^readout_cosim:' $(SIM_LOG) 2>/dev/null | tail -n 1 | sed 's/^readout_cosim: //'); \
+			echo "  $$(( ($$(date +%s) - start) / 60 )) min: $${reached:-starting}"; \
+		fi; \
+	done; \
+	wait $$run
 
 test:
 	$(PYTHON) -m pytest -q tests

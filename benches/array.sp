@@ -42,8 +42,11 @@ croute_col3 col_n3 0 5f
 
 * The clock's corners cost most of the steps. KLU factors the array's matrix in half
 * the time of the default solver, and bypass skips the model of a device whose
-* terminals have not moved.
-.option klu bypass=1
+* terminals have not moved. Any event-driven instance makes ngspice judge truncation
+* error with xtrtol (default 1) in place of trtol (default 7), which cut the first step
+* after each clock corner to a few ps. xtrtol=7 gives this deck the trtol of every other
+* bench.
+.option klu bypass=1 xtrtol=7
 
 .control
 set num_threads=1

@@ -4,12 +4,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import events, waveform  # noqa: E402
+from meas import MeasureError, events, waveform  # noqa: E402
 
 LIT = (5, 6, 9, 10)
 
 
 def main():
+    try:
+        events.check_forward(waveform.run_path("run.log"))
+    except MeasureError as error:
+        sys.exit(f"array: {error}")
+
     columns = waveform.load_run("array.dat")
     addresses = [address for _, address in events.readout_reports(columns)]
 

@@ -4,13 +4,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import events, pixel, waveform  # noqa: E402
+from meas import MeasureError, events, pixel, waveform  # noqa: E402
 
 PIXELS = 16
 VTH = 0.25
 
 
 def main():
+    try:
+        events.check_forward(waveform.run_path("run.log"))
+    except MeasureError as error:
+        sys.exit(f"array_scan: {error}")
+
     columns = waveform.load_run("array_scan.dat")
     reports = events.readout_reports(columns)
 

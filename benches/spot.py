@@ -196,6 +196,7 @@ def simulate(currents, stop, inner, run=RUN, step_time=STEP_TIME):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode}, see {run / 'spot.log'}")
+    events.check_forward(run / "spot.log")
     return card, cpu
 
 

@@ -1,7 +1,14 @@
+import re
+from pathlib import Path
+
 import numpy as np
 
 from meas import MeasureError
 from meas.waveform import crossings
+
+# d_cosim's Icarus shim prints "Error: time reversal (T1->T2) in Icarus Shim VPI!" when
+# ngspice goes back to a time that the readout has already passed
+TIME_REVERSAL = re.compile(r"time reversal\b.*\bin Icarus Shim VPI")
 
 
 def decode(t, clk, valid, addr_bits, level):
@@ -90,3 +97,21 @@ def final_value(columns, prefix, width):
             raise MeasureError(f"no column {name}")
         value = (value << 1) | int(columns[name][-1] > level)
     return value
+
+
+def check_forward(log):
+    """Refuse a co-simulated run whose ngspice log is missing or shows the readout run backwards.
+
+    The co-simulation can't be rewound, so after a reversal the readout's state no longer
+    matches the analog time and every report of the run is void."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasureError(f"{log}: no ngspice log to check for co-simulation time reversal")
+    text = log.read_text(errors="replace")
+    if not text.strip():
+        raise MeasureError(f"{log}: ngspice log is empty")
+    reversals = [line for line in text.splitlines() if TIME_REVERSAL.search(line)]
+    if reversals:
+        count = len(reversals)
+        raise MeasureError(f"{log}: the co-simulated readout ran backwards in time "
+                           f"({count} reversal{'s' if count > 1 else ''}), so the run is void")

@@ -38,14 +38,19 @@ def load(path, scale="time"):
     return columns
 
 
+def run_path(name):
+    """A file in the run folder, $SIGNOFF_DIR or else the current folder."""
+    return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+
+
 def load_run(name):
-    """A wrdata file from the run folder, $SIGNOFF_DIR or else the current folder."""
-    return load(Path(os.environ.get("SIGNOFF_DIR", ".")) / name)
+    """A wrdata file from the run folder."""
+    return load(run_path(name))
 
 
 def load_run_sweep(name):
     """A wrdata file of a frequency sweep from the run folder."""
-    return load(Path(os.environ.get("SIGNOFF_DIR", ".")) / name, scale="frequency")
+    return load(run_path(name), scale="frequency")
 
 
 def crossings(t, v, level, edge):

@@ -17,4 +17,15 @@ module readout_cosim (
         .collisions  (dout[7:0])
     );
 
+    // PROGRESS
+    // ngspice prints nothing during a transient, so this line in its log every 50 clocks
+    // shows how far a long run has come. It drives no output.
+    int unsigned clocks = 0;
+
+    always @(posedge din[9]) begin
+        clocks <= clocks + 1;
+        if ((clocks + 1) % 50 == 0)
+            $display("readout_cosim: %0d clocks at %.2f us", clocks + 1, $realtime / 1000.0);
+    end
+
 endmodule

@@ -345,6 +345,32 @@ def test_readout_reports_at_the_falling_edge():
     with pytest.raises(MeasureError):
         events.readout_reports(plain, edge="both")
 
+# CO-SIMULATION LOG
+
+def test_check_forward_passes_a_clean_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: pucsunspike array\nNo. of Data Rows : 33354\n")
+    events.check_forward(log)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: time reversal (1.0330812e-05->1.033e-05) in Icarus Shim VPI!",
+    "time reversal in Icarus Shim VPI",
+])
+def test_check_forward_fails_a_reversed_run(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text(f"Circuit: pucsunspike array\n{line}\nNo. of Data Rows : 33354\n")
+    with pytest.raises(MeasureError, match="backwards"):
+        events.check_forward(log)
+
+
+def test_check_forward_fails_a_missing_or_empty_log(tmp_path):
+    with pytest.raises(MeasureError, match="no ngspice log"):
+        events.check_forward(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("")
+    with pytest.raises(MeasureError):
+        events.check_forward(tmp_path / "run.log")
+
 # WRDATA FILES
 
 def test_load_reads_named_columns(tmp_path):
