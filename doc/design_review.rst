@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, and again later from the specification alone. The first cut was reviewed on its landed tree with runs and waveforms, and the revised plan once more by reading. The drawn array was reviewed on its landed tree by a CI run on a fresh clone, decks run on that tree and a reading of its netlists, benches and layout script, which gave the last eight rows. Two of them are open. Each finding below was recomputed, the plan was fixed, and the fix is in the circuit or the logic. The last column names the bench or test of this tree that covers the case. Where the covering part is not built yet, the case stands in ``signoff/pending``.
+The plan was reviewed before any design work by reading and hand calculation, and again later from the specification alone. The first cut was reviewed on its landed tree with runs and waveforms, and the revised plan once more by reading. The drawn array was reviewed on its landed tree by a CI run on a fresh clone, decks run on that tree and a reading of its netlists, benches and layout script, which gave the next eight rows, two of them open. The tree with the model and the datasheet was reviewed by a CI run on a fresh clone, and the revised plan by reading and hand calculation, which gave the last four rows. Each finding below was recomputed, the plan was fixed, and the fix is in the circuit or the logic. The last column names the bench or test of this tree that covers the case. Where the covering part is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +115,19 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - medium
      - Open. A square pitch with a metal-free photodiode window is later work, beyond the specification.
      - the layout plot and the spot run at the true pitch, once drawn
+   * - The supply row names no threshold, and at VTH 0.15 V, where every pixel fires about 1.45 times as often as at 0.25 V, the extracted array drew 5.26 uA at the fast corner while the deck judged 0.25 V (4.61 uA).
+     - high
+     - The supply deck judges the row at VTH 0.15 V and prints 0.25 V and the external reset high beside it. The firing latch's clear snaps ``hold`` to the supply, the end inverter's devices are long, and three bias reference branches carry half their current.
+     - row supply at tt, slow and fast on the scattered deck (``supply.idd_ua``), with ``supply.idd_vth_250mv_ua`` and ``supply.idd_reset_ua`` printed
+   * - A budget of 0.55 pC a spike sits on the floor of node charge, and starving a device in a set path had raised the supply three times.
+     - high (plan)
+     - Static current as measured, break before make in each latch, no starved device in a set path, tails and pull-ups unchanged. The metered charge fell from 0.91 pC to 0.70 pC a spike at ff, 1.8 V, 27 C. The 0.6 pC that the redrawn pixel's higher rate will need is not reached and stands in ``signoff/pending``.
+     - row supply at every corner at VTH 0.15 V, and the metered table in the design notes
+   * - A clock made inside the co-simulation would break the bench rule on clocks and leave the reports, read at crossings of ``v(clk)``, with no value, and no post script failed on the co-simulation's time reversal.
+     - medium (plan)
+     - The clock stays an analog source with 3 ns edges from 100 ohm. The co-simulated decks judge truncation error at the ``trtol`` of every other bench (``xtrtol=7``, since XSPICE otherwise tightens it sevenfold), which cut the ``array`` run's time points by a third. Every post script of a co-simulated run fails on a time reversal line or a missing log.
+     - rows array_function_tt, array_function and array_scan, ``tests/test_meas.py`` (time reversal), and the run times in the CI record
+   * - A third supply threshold (0.35 V) would take the supply deck from 28 us to about 43 us, past its time budget.
+     - low (plan)
+     - The deck judges VTH 0.15 V, which draws most, and prints 0.25 V. 0.35 V draws least and is not run in CI.
+     - the supply bench's run time in the CI record

@@ -532,3 +532,126 @@ The 10 pA runs now cap at 1 us (0.05% from the 20 ns run) and the 100 pA run at 
 - The main gain is that the three configurations no longer run 24 simulations on 8 cores. `make check` gives the main one all cores but one and the small ones a core each.
 - Still missed: each `array` run took about 875 s, over the 10 minutes asked of a single run and over a third of its 30 minute time-out. Its 500 readout cycles cost about 50 steps each (note "The array run's clocks"). Every other run took 550 s or less. The aim stays in signoff/pending as `ci_time`.
 - Run: the CI run above. That of df84310, on the same benches, took 29 min 13 s, with the array runs at 974 s to 984 s.
+
+## Supply at the threshold that draws most
+
+- Failed: the supply row names 1 nA, 1.8 V and 27 C but no threshold, and at VTH 0.15 V, where every pixel fires about 1.45 times as often as at 0.25 V, the extracted array drew 5.26 uA at fast in the CI run of 4919e19 (4.79 uA at tt, 4.41 uA at slow). The deck judged the row at 0.25 V (4.61 uA at fast).
+- Cause: the circuit. About 3.0 uA at fast is static (2.985 uA with the external reset high) and each spike drew about 0.89 pC, of which some 0.35 pC was crowbar in the firing latch and the end inverter.
+- Fix: the supply deck prints the row's `idd_ua` at VTH 0.15 V, with `idd_vth_250mv_ua` and `idd_reset_ua` beside it, and the circuit was mended as in the three notes below.
+- Run: `signoff sim signoff/pucsunspike.toml supply --corner fast` on 1cee028 gave 5.264 uA, 4.611 uA at 0.25 V and 2.985 uA in reset.
+
+## Charge drawn per spike, metered again
+
+We metered pixel 5 of the extracted array at 1 nA with the other pixels dark, at ff, 1.8 V, 27 C, by the method of the note "Charge drawn per spike" (each pfet on vdd, the line pull-ups and the bias cell through their own 0 V sources, three whole periods less the dark current). "Before" is the tree of 1cee028 and "after" the pixel with the snapped clear and the longer end inverter (bias cell of 1cee028 in both).
+
+| Group | Before, 0.25 V (fC) | Before, 0.15 V (fC) | After, 0.25 V (fC) | After, 0.15 V (fC) |
+|---|---|---|---|---|
+| Row line pull-ups | 148.6 | 148.8 | 150.3 | 150.3 |
+| Column line pull-ups | 125.2 | 125.4 | 118.8 | 118.8 |
+| Firing latch (`xfire_pr` chain, `xspike_p`) | 267.2 | 270.2 | 116.4 | 117.7 |
+| Spike buffer | 36.6 | 36.8 | 38.4 | 38.1 |
+| Request latch | 94.9 | 94.8 | 91.6 | 91.4 |
+| End inverter | 104.0 | 104.1 | 39.8 | 39.8 |
+| Reset gate driver | 28.0 | 28.6 | 30.9 | 30.6 |
+| Reset NOR | 21.2 | 21.1 | 21.3 | 21.4 |
+| Hold | 23.6 | 23.7 | 31.7 | 31.5 |
+| Ramp switch inverter | 18.6 | 19.1 | 19.7 | 19.5 |
+| Ramp precharge | 17.4 | 17.4 | 25.2 | 25.2 |
+| Starved inverter | 18.6 | 18.6 | 18.3 | 18.2 |
+| OTA tail | -2.0 | -0.2 | -2.5 | -0.6 |
+| Bias cell | 1.8 | 1.6 | 3.1 | 2.2 |
+| Sum | 903.7 | 910.0 | 702.8 | 704.2 |
+| Whole supply less dark | 917.1 | 922.2 | 710.1 | 710.6 |
+
+- The periods were 9.30 us and 6.29 us before, 9.24 us and 6.23 us after, and the dark array drew 2.999 uA in both. The charge still does not depend on VTH.
+- The metered figures agree with the supply deck. Before, 2.985 uA static and 16 pixels of 0.910 pC every 6.249 us predict 5.315 uA against the deck's 5.264 uA; after, 4.821 uA against 4.810 uA.
+- Before, about 71 fC of the firing latch flowed through its pull-up chain while `hold` rose from 0.5 V to 1.4 V, because `xfire_pb` (gate `busy_n`, low for the whole request) kept the chain conducting into `spike` after `xfire_nc` had cleared it. About 40 fC was crowbar in the spike inverter at the set and the clear. The end inverter's 90 fC of crowbar flowed while `timing` passed from 1.1 V to 0.7 V. Only about 12 fC of the request latch is crowbar; the rest charges `busy_n` (14 fF of wire) and `busy`.
+- The 0.70 pC left is mostly node charge: the two lines (269 fC), `busy_n` and `busy` (91 fC), `spike` at the set (about 45 fC) and the buffer, NOR, gate and ramp nodes. The remaining crowbar is about 20 fC at the release of the request, 23 fC in the chain before the snap and 30 fC in the end inverter.
+- Run: the supply deck written by `signoff sim signoff/pucsunspike.toml supply --corner fast`, rewritten with one lit pixel and the metered groups, outside the tree.
+
+## The firing latch's clear, snapped
+
+- Failed: 0.91 pC a spike (note above), against 0.6 pC in the budget.
+- Cause: `hold` is a starved ramp, and it cut the firing latch's pull-up chain through `xfire_pc` only some 50 ns after `xfire_nc` had begun to clear the latch, so the clear and the chain conducted together. The end inverter's two devices conducted together while the ramp passed its trip.
+- Fix: `xhold_fb`, a minimum pfet from `hold_top` to `hold` gated by `spike`, lifts `hold` to the supply once the clear has started to pull `spike` down, so the chain is cut within nanoseconds and `hold` drives a single regenerative loop. The clear starts at the same point of the ramp as before (about 97 ns after the set at ff). `xspike_p` is at L 0.5 um, which bounds the spike inverter's crowbar while `spike` rises; it is not in a set path, since it only lifts `spike_n` at the clear. The end inverter's devices are at L 1.5 um, which cuts its crowbar to about a third, and the ramp sink has six fingers instead of four, which makes up for the longer gates on `timing`.
+- Result: 0.70 pC a spike at ff, 1.8 V, 27 C (note above), and `idd_ua` 4.810 uA at fast, 4.538 uA at tt and 4.330 uA at slow on the extracted array with the bias cell of 1cee028. Delay 0.486 us at slow, 0.418 us at tt and 0.339 us at fast. Request low 547.6 ns to 651.5 ns at slow, 376.7 ns to 467.1 ns at ff, 1.62 V, 70 C and 550.2 ns to 676.8 ns at ff, 1.98 V, 70 C with passives high, with no pairing error anywhere.
+- Run: `signoff sim signoff/pucsunspike.toml supply --corner fast` (and tt, slow), `pixel --corner slow` (and tt, fast, and fast with `--at vdd=1.62 --at temp=70`), and `signoff sim signoff/crossings.toml pixel` at both passive crossings.
+
+## Attempts on the pixel's charge that did not go in
+
+Each was metered on the schematic single pixel at ff, 1.8 V, 27 C unless stated. The request width there was 565 ns before any change.
+
+- The end inverter at L 1 um alone: its charge fell from 104 fC to 60 fC, but the request grew to 630 ns, because its gates load `timing`. Five sink fingers at L 1 um gave 542 ns and 51 fC; six at L 1.5 um gave 523 ns and 37 fC, which went in.
+- `xend_sw` at L 1 um or 2 um with a series nfet gated by the supply: 84 fC and 72 fC. The devices gated by `timing` set the crowbar, so these did little.
+- `xfire_pr` at L 0.5 um with the snap: the firing latch rose from 140 fC to 151 fC.
+- Seven or eight sink fingers (473 ns or 469 ns): the lines saved 18 fC, but the firing latch rose from 121 fC to 140 fC. `hold` is then released while `fire_n` is still near 1.3 V, so `xfire_ps` drives `spike` against the 170 nA path that holds it low. Net 6 fC, so it was dropped.
+- A low-threshold snap device (W 0.42 um, L 0.35 um): 679 fC a spike and 4.773 uA at fast on the extracted array, but its leakage with `spike` high lifted `hold` past the nfet threshold within 1.3 ns of the request, so the latch cleared 2.2 ns after it had set. The reset gate then fell 66 ns after the set instead of 141 ns, and the period was 3.5% shorter. The reset no longer waited for the hold delay, so the standard device went back.
+- A snap device of W 0.84 um, with or without a wider `xfire_nc`: within 4 fC, and an early clear again.
+- The snap device on a switched node of its own, so that `hold_top` is not emptied at rest: `hold` fell by 5.5 fC and the firing latch rose by 7 fC.
+- The end inverter at L 2 um with six sink fingers: the request stayed at 565 ns and the lines took 15 fC more.
+- `xspike_p` at L 1 um: 1.6 fC less, within the run-to-run spread.
+
+## Less reference current in the bias cell
+
+The bias cell drew 545 nA at fast, of which the core took 191 nA and the reference branches the rest. Three branches now take half of what they did, and each mirrored current stays within 1.3% of its former value. Currents are from an operating-point deck of the bias cell with one probe device of each kind (tail and pull-down at a 0.9 V drain, the four ramp sink fingers behind the cascode with `timing` at 1.0 V, the two pull-ups with the line at 0 V), schematic.
+
+| Corner | Tail (nA) | `vbp_s` device (nA) | Ramp sink, 4 fingers (nA) | Cell before (nA) | Cell after (nA) |
+|---|---|---|---|---|---|
+| tt | 145.2 to 145.8 | 21.88 to 21.69 | 42.80 to 42.93 | 458.5 | 353.4 |
+| slow | 121.3 to 121.5 | 18.30 to 18.32 | 36.81 to 36.91 | 396.3 | 306.6 |
+| fast | 178.0 to 179.5 | 26.75 to 26.45 | 51.36 to 51.51 | 545.2 | 418.9 |
+| ss, 1.62 V, 0 C, passives low | 150.8 to 152.6 | 22.42 to 22.43 | 45.25 to 45.38 | 486.6 | 376.6 |
+| ff, 1.98 V, 70 C, passives high | 144.2 to 144.0 | 21.95 to 21.71 | 41.96 to 42.07 | 445.9 | 342.5 |
+| ff, 1.8 V, 27 C | 155.5 to 156.7 | 23.41 to 23.19 | 46.02 to 46.15 | 489.5 | 377.1 |
+
+- `vbp` is set by a half unit into four tail devices in series, `vbp_s` by a quarter unit (two half-unit nfets in series) into one diode, and `vbn_w` by a half unit into three and a half sink fingers (three fingers and a column of two in series). The pull-downs and pull-ups keep their half units (next note). The tail does not drop at slow, and the ramp sink never falls, so the delay and the request width keep their margins.
+- Two devices in series carried 0.511 to 0.562 of one, not a half, and a stack used as a diode acts shorter than its summed length (four tail devices of the former lengths left the tails 5% to 6% low). So one diode of each changed branch is trimmed in length (1.57 um, 1.95 um and 2.8 um).
+- The start-up error rose from at most 0.014% to at most 0.029%, against 5%.
+- On the extracted array at fast with the pixel of 1cee028, `idd_reset_ua` fell by 94 nA and `idd_ua` by 44.5 nA (5.264 uA to 5.220 uA). Averaged over 8 us of firing rather than one period, the saving was 81 nA. The tails are 0.7% stronger at this corner and `vbp` sags 0.5 mV under firing instead of 0.2 mV, which takes back part of it.
+- Run: the operating-point deck above, with the headers written by `signoff sim signoff/pucsunspike.toml startup` at tt, slow and fast and `signoff sim signoff/crossings.toml startup` at both crossings, outside the tree; then `startup` at every corner and crossing, `supply --corner fast`, `pixel --corner slow` and `--corner fast`, and `signoff sim signoff/crossings.toml pixel --corner fast_hot_passives_slow`.
+
+## Bias lines fed from a quarter unit sagged under firing
+
+- Failed: with `vbn_s` fed by a quarter unit into seven pull-down devices in series, and `vbp_pu` by a quarter unit into four pull-up units in series, each line kept its current within 1.8% at rest and the cell drew 335 nA at ff, 1.8 V, 27 C. But with all 16 pixels at 1 nA and VTH 0.15 V, `vbn_s` sat 6.4 mV low on average (14.5 mV at most) and `vbp_pu` 10.7 mV low, against 1.3 mV and 5.2 mV with half units. `idd_ua` fell only to 5.201 uA from 5.264 uA, against 136 nA less in reset.
+- Cause: the diodes rectify the kicks of the starved stages and the request lines, and the sag grows as the diode conductance falls. It made the pull-ups about 16% stronger while the lines were low, and the pull-downs about 17% weaker.
+- Fix: `vbn_s` and `vbp_pu` keep their half units. A decoupling capacitor would filter the ripple but not the average sag.
+- Run: copies of the deck written by `signoff sim signoff/pucsunspike.toml supply --corner fast`, with the five bias lines and the supply current saved, outside the tree.
+
+## The request width from one firing to the next
+
+At ff, 1.98 V, 70 C with passives high, identical 1 nA firings of one `pixel` run gave row-line low times from 655.0 ns to 670.5 ns (1cee028), while `timing` fell from 1.9 V to 0.8 V in 322 ns to 327 ns in every firing. So the top of the row's figure there moves by up to 10 ns with no change in the ramp, and a change of that size between two trees is not a change of the circuit. Run: copies of the crossing's `pixel` deck with the bias lines and `timing` saved, outside the tree.
+
+## Truncation tolerance of the co-simulated decks
+
+- Found: over the first 3.1 us of `array` at tt (1,776 time points, 229 rejected, 43.2 s), the first step after a clock corner was 1 ps to 7 ps after the end of an edge and 4 ps to 22 ps after its start, and it then doubled back to the 10 ns cap. Copies of the deck cut over the same window:
+
+| Copy | Points | Rejected | Transient (s) |
+|---|---|---|---|
+| deck as it was | 1,776 | 229 | 43.2 |
+| readout removed, clock loads kept | 1,257 | 137 | 32.9 |
+| readout removed, trtol=1 | 1,770 | 231 | 39.9 |
+| clock's two 5 fF loads removed | 1,251 | 67 | 31.0 |
+| xtrtol=7 | 1,268 | 136 | 32.4 |
+| xtrtol=7, clock loads removed | 951 | 11 | 25.7 |
+
+- In a deck with only the clock, its 100 ohm and its loads, the step restarted at 10 ps to 130 ps. One digital gate on a grounded input took it to 1 ps to 8 ps, and the time points from 1,201 to 1,655; with xtrtol=7 it was 1,201 again. With no load at all the clock restarts at a tenth of the interval between breakpoints (0.2 ns to 1 ns), which is the 1 ns recorded in "Time steps of the array runs".
+- Cause: with any event-driven instance in the circuit, ngspice judges the truncation error with `xtrtol`, whose default is 1, in place of `trtol`, whose default of 7 every other bench runs at (a `trtol` in the deck then changes nothing). The limiting devices are the clock's two 5 fF loads. Each holds less than chgtol (10 fC), so its tolerance is the fixed product of reltol and chgtol, while each corner steps its current by C dV/dt (3 uA). So the two co-simulated decks were judged seven times more tightly than every other deck, and the readout's bridges, not the clock, set that.
+- Fix: `array` and `array_scan` set `xtrtol=7`, the truncation tolerance of every other bench. The configuration's `method=gear reltol=1e-4` are kept, and the clock keeps its 3 ns edges from 100 ohm into its loads.
+- Check, side by side on one host at tt, copies of the decks that signoff wrote: `array` took 664 s of CPU against 907 s, with 22,596 time points against 35,035, and `array_scan` 327 s against 484 s, with 9,728 points against 16,761. Both `array` decks gave function_errors 0, four reports each of addresses 5 and 6, five each of 9 and 10, no other address and one collision; `array_scan` gave no address error. Seven of the 18 reports came one clock earlier, because the lit pixels' periods were 0.15% to 0.20% shorter (pd5 11.8146 us against 11.8321 us, pd10 8.6731 us against 8.6905 us). For scale, the step caps moved the rate by 0.1% and bypass by up to 0.7%.
+- With the deck at xtrtol=7 a clock period still takes a median of 39 time points, and the array runs are about 89% clock. Corners rounded by the source impedance did worse in the small deck (1,255 to 1,705 points over 3.1 us against 1,187), so no further cut inside the bench rules was found.
+- Run: copies of the decks written by `signoff sim signoff/pucsunspike.toml array --corner tt` and `array_scan --corner tt`, cut to 3.1 us and whole, with `rusage all`, outside the tree; then `signoff sim signoff/pucsunspike.toml array --corner tt` (627 s), `--corner slow` (524 s) and `--corner fast` (618 s), and `array_scan` at the three corners (314 s to 348 s), with the other work of the day beside them.
+
+## Time reversal in the co-simulated decks
+
+d_cosim cannot go back in time, and a run in which ngspice rejects a step after the readout has advanced is void. `array_post.py` and `array_scan_post.py`, and the spot and resolution runs, now fail on any "time reversal (...) in Icarus Shim VPI" line in the ngspice log, and on a missing or empty log (`meas.events.check_forward`, with tests). No run of the decks with `xtrtol=7` reported a reversal at tt, slow or fast.
+
+## Progress of the array run
+
+`make sim` printed nothing for the whole run. The co-simulated wrapper now prints its clock count and simulated time every 50 clocks, which drives no output and left the time points unchanged, and `make sim` shows the last such line once a minute.
+
+## Mismatch samples that flipped a latch within one step
+
+- Failed: with the snapped clear, `signoff sim signoff/pucsunspike.toml pixel_mc --corner tt,slow,fast --samples 30` gave pairing errors in 37 of the 90 samples (up to 6 in one run), a 10 pA rate of 3.5 MHz in one fast sample, and the 10 pA periods of others a reset twice in 0.2 us. The 1 nA runs were clean.
+- Cause: the 10 pA runs' 1 us step cap. In tt sample 19 one accepted step of 18 ns took `busy_n` from 1.8 V to 0 V and `hold` from 0 V to 1.78 V with `spike` and `fired` at 0 V at both ends, while `fire_n` crossed slowly near 1.26 V, so the request latch flipped with no input. The same sample with a 20 ns cap gave one reset and one request 4 ns apart, and with a 200 ns cap no pairing error in tt samples 1 and 19 and fast sample 9 (1127.9 Hz, 1173.5 Hz and 995.6 Hz). The 1 us cap had been checked on the pixel before the snapped clear (note "Step caps of the slow single-pixel runs").
+- Fix: the 10 pA runs of `pixel_mc` and `linearity` cap the step at 200 ns again.
+- Run: copies of the sample decks written by that command, with the latch nodes saved, outside the tree.
