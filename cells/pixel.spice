@@ -65,18 +65,13 @@ xidle_nh busy_n busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * LATCH CLEAR DELAY
 xhold_sw hold_top busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on during the request
 xhold_p hold vbp hold_top vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 145 nA into the drawn hold net (tt)
-* Once hold reaches the clear's threshold, xhold_fb lifts it to the supply, which cuts the
-* pull-up chain within nanoseconds instead of the 50 ns that the starved ramp takes from
-* the nfet threshold to the pfet threshold. The snap follows hold alone, so it can't act
-* while the firing latch is still setting. Gated by spike, it cleared a half-set latch that
-* had tripped the request latch first, and the pixel requested before its reset.
-xhold_inv_p hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, trips near the clear's threshold and bounds the crowbar
-xhold_inv_n hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xfire_nc
-xhold_fb hold hold_n hold_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+* hold stays a plain starved ramp. A snap that lifted it to the supply at the clear's
+* threshold saved no charge once its nets were drawn, held the reset some 100 ns longer
+* and let one 200 ns time step take a whole firing and its clear (design notes).
 * hold is emptied through a starved sink. Emptied in a nanosecond, it kicked the
 * firing latch, held low by 170 nA alone, into a false set (ff, 10 pA, one sample of 30).
 xhold_dis hold busy_n hold_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; empty at rest
-xhold_dis_s hold_tail vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 170 nA, empties hold and hold_top in about 130 ns (ff)
+xhold_dis_s hold_tail vbn_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 170 nA, empties hold from 90% to 10% in about 105 ns (ff, 1.8 V)
 
 * RAMP
 * The ramp rests precharged and its sink is switched, so it draws nothing between spikes.

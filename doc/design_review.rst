@@ -117,11 +117,11 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - the layout plot and the spot run at the true pitch, once drawn
    * - The supply row names no threshold, and at VTH 0.15 V, where every pixel fires about 1.45 times as often as at 0.25 V, the extracted array drew 5.26 uA at the fast corner while the deck judged 0.25 V (4.61 uA).
      - high
-     - The supply deck judges the row at VTH 0.15 V and prints 0.25 V and the external reset high beside it. The firing latch's clear snaps ``hold`` to the supply, the end inverter's devices are long, and three bias reference branches carry half their current.
+     - The supply deck judges the row at VTH 0.15 V and prints 0.25 V and the external reset high beside it. The spike inverter's pull-up is at L 0.5 um, the end inverter's devices at L 1.5 um with six ramp sink fingers, and three bias reference branches carry half their current: 4.90 uA at fast, 4.54 uA at tt and 4.25 uA at slow on the extracted array.
      - row supply at tt, slow and fast on the scattered deck (``supply.idd_ua``), with ``supply.idd_vth_250mv_ua`` and ``supply.idd_reset_ua`` printed
    * - A budget of 0.55 pC a spike sits on the floor of node charge, and starving a device in a set path had raised the supply three times.
      - high (plan)
-     - Static current as measured, break before make in each latch, no starved device in a set path, tails and pull-ups unchanged. The metered charge fell from 0.91 pC to 0.70 pC a spike at ff, 1.8 V, 27 C. The 0.6 pC that the redrawn pixel's higher rate will need is not reached and stands in ``signoff/pending``.
+     - Static current as measured, no starved device in a set path, tails and pull-ups unchanged. The charge of one lit pixel of the extracted array fell from 0.92 pC to 0.80 pC a spike at ff, 1.8 V, 27 C. Break before make at the firing latch's clear is not built: a trigger that cut the chain before the clear was tried, and its drawn nets cost as much charge as the crowbar it removed (design notes). The 0.6 pC that the redrawn pixel's higher rate will need is not reached and stands in ``signoff/pending``.
      - row supply at every corner at VTH 0.15 V, and the metered table in the design notes
    * - A clock made inside the co-simulation would break the bench rule on clocks and leave the reports, read at crossings of ``v(clk)``, with no value, and no post script failed on the co-simulation's time reversal.
      - medium (plan)

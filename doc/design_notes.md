@@ -537,49 +537,93 @@ The 10 pA runs now cap at 1 us (0.05% from the 20 ns run) and the 100 pA run at 
 
 - Failed: the supply row names 1 nA, 1.8 V and 27 C but no threshold, and at VTH 0.15 V, where every pixel fires about 1.45 times as often as at 0.25 V, the extracted array drew 5.26 uA at fast in the CI run of 4919e19 (4.79 uA at tt, 4.41 uA at slow). The deck judged the row at 0.25 V (4.61 uA at fast).
 - Cause: the circuit. About 3.0 uA at fast is static (2.985 uA with the external reset high) and each spike drew about 0.89 pC, of which some 0.35 pC was crowbar in the firing latch and the end inverter.
-- Fix: the supply deck prints the row's `idd_ua` at VTH 0.15 V, with `idd_vth_250mv_ua` and `idd_reset_ua` beside it, and the circuit was mended as in the three notes below.
+- Fix: the supply deck prints the row's `idd_ua` at VTH 0.15 V, with `idd_vth_250mv_ua` and `idd_reset_ua` beside it, and the circuit was mended as in the notes below.
 - Run: `signoff sim signoff/pucsunspike.toml supply --corner fast` on 1cee028 gave 5.264 uA, 4.611 uA at 0.25 V and 2.985 uA in reset.
 
 ## Charge drawn per spike, metered again
 
-We metered pixel 5 of the extracted array at 1 nA with the other pixels dark, at ff, 1.8 V, 27 C, by the method of the note "Charge drawn per spike" (each pfet on vdd, the line pull-ups and the bias cell through their own 0 V sources, three whole periods less the dark current). "Before" is the tree of 1cee028 and "after" the pixel with the snapped clear and the longer end inverter (bias cell of 1cee028 in both).
+We metered pixel 5 of the extracted array at 1 nA with the other pixels dark, at ff, 1.8 V, 27 C, on the tree of 1cee028, by the method of the note "Charge drawn per spike" (each pfet on vdd, the line pull-ups and the bias cell through their own 0 V sources, three whole periods less the dark current).
 
-| Group | Before, 0.25 V (fC) | Before, 0.15 V (fC) | After, 0.25 V (fC) | After, 0.15 V (fC) |
-|---|---|---|---|---|
-| Row line pull-ups | 148.6 | 148.8 | 150.3 | 150.3 |
-| Column line pull-ups | 125.2 | 125.4 | 118.8 | 118.8 |
-| Firing latch (`xfire_pr` chain, `xspike_p`) | 267.2 | 270.2 | 116.4 | 117.7 |
-| Spike buffer | 36.6 | 36.8 | 38.4 | 38.1 |
-| Request latch | 94.9 | 94.8 | 91.6 | 91.4 |
-| End inverter | 104.0 | 104.1 | 39.8 | 39.8 |
-| Reset gate driver | 28.0 | 28.6 | 30.9 | 30.6 |
-| Reset NOR | 21.2 | 21.1 | 21.3 | 21.4 |
-| Hold | 23.6 | 23.7 | 31.7 | 31.5 |
-| Ramp switch inverter | 18.6 | 19.1 | 19.7 | 19.5 |
-| Ramp precharge | 17.4 | 17.4 | 25.2 | 25.2 |
-| Starved inverter | 18.6 | 18.6 | 18.3 | 18.2 |
-| OTA tail | -2.0 | -0.2 | -2.5 | -0.6 |
-| Bias cell | 1.8 | 1.6 | 3.1 | 2.2 |
-| Sum | 903.7 | 910.0 | 702.8 | 704.2 |
-| Whole supply less dark | 917.1 | 922.2 | 710.1 | 710.6 |
+| Group | 1cee028, VTH 0.25 V (fC) | 1cee028, VTH 0.15 V (fC) |
+|---|---|---|
+| Row line pull-ups | 148.6 | 148.8 |
+| Column line pull-ups | 125.2 | 125.4 |
+| Firing latch (`xfire_pr` chain, `xspike_p`) | 267.2 | 270.2 |
+| Spike buffer | 36.6 | 36.8 |
+| Request latch | 94.9 | 94.8 |
+| End inverter | 104.0 | 104.1 |
+| Reset gate driver | 28.0 | 28.6 |
+| Reset NOR | 21.2 | 21.1 |
+| Hold | 23.6 | 23.7 |
+| Ramp switch inverter | 18.6 | 19.1 |
+| Ramp precharge | 17.4 | 17.4 |
+| Starved inverter | 18.6 | 18.6 |
+| OTA tail | -2.0 | -0.2 |
+| Bias cell | 1.8 | 1.6 |
+| Sum | 903.7 | 910.0 |
+| Whole supply less dark | 917.1 | 922.2 |
 
-- The periods were 9.30 us and 6.29 us before, 9.24 us and 6.23 us after, and the dark array drew 2.999 uA in both. The charge still does not depend on VTH.
-- The metered figures agree with the supply deck. Before, 2.985 uA static and 16 pixels of 0.910 pC every 6.249 us predict 5.315 uA against the deck's 5.264 uA; after, 4.821 uA against 4.810 uA.
-- Before, about 71 fC of the firing latch flowed through its pull-up chain while `hold` rose from 0.5 V to 1.4 V, because `xfire_pb` (gate `busy_n`, low for the whole request) kept the chain conducting into `spike` after `xfire_nc` had cleared it. About 40 fC was crowbar in the spike inverter at the set and the clear. The end inverter's 90 fC of crowbar flowed while `timing` passed from 1.1 V to 0.7 V. Only about 12 fC of the request latch is crowbar; the rest charges `busy_n` (14 fF of wire) and `busy`.
-- The 0.70 pC left is mostly node charge: the two lines (269 fC), `busy_n` and `busy` (91 fC), `spike` at the set (about 45 fC) and the buffer, NOR, gate and ramp nodes. The remaining crowbar is about 20 fC at the release of the request, 23 fC in the chain before the snap and 30 fC in the end inverter.
-- Run: the supply deck written by `signoff sim signoff/pucsunspike.toml supply --corner fast`, rewritten with one lit pixel and the metered groups, outside the tree.
+- The periods were 9.30 us and 6.29 us and the dark array drew 2.999 uA. The charge does not depend on VTH. 2.985 uA static and 16 pixels of 0.910 pC every 6.249 us predict 5.315 uA against the supply deck's 5.264 uA.
+- About 71 fC of the firing latch flowed through its pull-up chain while `hold` rose from 0.5 V to 1.4 V, because `xfire_pb` (gate `busy_n`, low for the whole request) kept the chain conducting into `spike` after `xfire_nc` had started to clear it. About 40 fC was crowbar in the spike inverter at the set and the clear. The end inverter's 90 fC of crowbar flowed while `timing` passed from 1.1 V to 0.7 V. Only about 12 fC of the request latch is crowbar; the rest charges `busy_n` (14 fF of wire) and `busy`.
 
-## The firing latch's clear, snapped
+The per-device tool of that note was not kept, so the tree as it stands was metered on the single-pixel bench (the schematic pixel with the extracted wiring of every net, its bias cell and two pull-ups a line), with a 0 V probe in each pfet on vdd, at ff, 1.8 V, 27 C, VTH 0.15 V, over every whole period of a 40 us run less a dark run. Each tree carries the wiring extracted from its own drawing. The tree of 1cee028 is beside it.
 
-- Failed: 0.91 pC a spike (note above), against 0.6 pC in the budget.
-- Cause: `hold` is a starved ramp, and it cut the firing latch's pull-up chain through `xfire_pc` only some 50 ns after `xfire_nc` had begun to clear the latch, so the clear and the chain conducted together. The end inverter's two devices conducted together while the ramp passed its trip.
-- Fix: `xhold_fb`, a minimum pfet from `hold_top` to `hold` gated by `spike`, lifts `hold` to the supply once the clear has started to pull `spike` down, so the chain is cut within nanoseconds and `hold` drives a single regenerative loop. The clear starts at the same point of the ramp as before (about 97 ns after the set at ff). `xspike_p` is at L 0.5 um, which bounds the spike inverter's crowbar while `spike` rises; it is not in a set path, since it only lifts `spike_n` at the clear. The end inverter's devices are at L 1.5 um, which cuts its crowbar to about a third, and the ramp sink has six fingers instead of four, which makes up for the longer gates on `timing`.
-- Result: 0.70 pC a spike at ff, 1.8 V, 27 C (note above), and `idd_ua` 4.810 uA at fast, 4.538 uA at tt and 4.330 uA at slow on the extracted array with the bias cell of 1cee028. Delay 0.486 us at slow, 0.418 us at tt and 0.339 us at fast. Request low 547.6 ns to 651.5 ns at slow, 376.7 ns to 467.1 ns at ff, 1.62 V, 70 C and 550.2 ns to 676.8 ns at ff, 1.98 V, 70 C with passives high, with no pairing error anywhere.
-- Run: `signoff sim signoff/pucsunspike.toml supply --corner fast` (and tt, slow), `pixel --corner slow` (and tt, fast, and fast with `--at vdd=1.62 --at temp=70`), and `signoff sim signoff/crossings.toml pixel` at both passive crossings.
+| Group | Device | 1cee028 (fC) | this tree (fC) |
+|---|---|---|---|
+| Row line pull-ups | `xpull_row1`, `xpull_row2` | 145.4 | 133.8 |
+| Column line pull-ups | `xpull_col1`, `xpull_col2` | 116.8 | 105.0 |
+| Firing latch chain | `xfire_pr` | 142.5 | 170.0 |
+| Spike inverter | `xspike_p` | 73.9 | 31.9 |
+| Spike buffer | `xfired_p` | 29.7 | 37.4 |
+| Request latch | `xbusy_pr`, `xidle_ps` | 93.1 | 91.2 |
+| End inverter | `xend_sw` | 104.0 | 35.2 |
+| Reset gate driver | `xgate_p` | 29.3 | 27.6 |
+| Reset NOR | `xnor_pr` | 23.0 | 21.6 |
+| Hold | `xhold_sw` | 20.7 | 22.1 |
+| Ramp switch inverter | `xramp_en_p` | 18.4 | 16.3 |
+| Ramp precharge | `xramp_pre_s` | 19.7 | 25.0 |
+| Starved inverter | `xcompare.xstarve_p` | 19.2 | 20.2 |
+| OTA tail | `xcompare.xtail` | -1.0 | -0.9 |
+| Sum | | 834.9 | 736.6 |
+| Whole supply less dark | | 820.1 | 721.8 |
+
+- Periods 6.086 us and 6.028 us; the bench drew 0.646 uA and 0.535 uA dark, the difference being the bias cell's reference branches.
+- The spike inverter's pull-up at L 0.5 um and the end inverter at L 1.5 um took 42 fC and 69 fC off, and the shorter request with six sink fingers 23 fC off the lines. The firing latch's chain drew 28 fC more, because `hold`, whose ramp sets the clear, now reaches the clear later on this drawing (the reset gate is high 158 ns against 143 ns), so the chain and `xfire_nc` conduct together for longer. In time bins of its current, the chain drew 48 fC at the set, 75 fC from 50 ns to 150 ns after the set while `hold` passed from 0.5 V to 1.35 V, and 36 fC after the request while `hold` fell and `fire_n`, lifted by the comparator's 20 nA, was still near 1 V.
+- On the extracted array, pixel 5 lit alone at 1 nA and VTH 0.15 V drew 0.804 pC a spike (three spikes in 19 us, 3.0353 uA against 2.9084 uA dark with the external reset low), against 0.922 pC for 1cee028 in the first table. The single-pixel bench reads about 10% low on both trees. 2.908 uA dark and 16 pixels of 0.804 pC every 6.220 us predict 4.976 uA, against the 4.901 uA of the supply deck.
+- Run: the single-pixel bench with the kit's ff files and the probes, on each tree, and copies of the deck written by `signoff sim signoff/pucsunspike.toml supply --corner fast` with one pixel lit and with none, outside the tree.
+
+## The pixel's supply as it stands
+
+- The circuit of 1cee028 drew 5.264 uA at fast at VTH 0.15 V. With the bias cell's reference branches at half their current (note below), the spike inverter's pull-up at L 0.5 um, the end inverter at L 1.5 um and six ramp sink fingers, the extracted array draws 4.901 uA at fast, 4.539 uA at tt and 4.249 uA at slow at VTH 0.15 V (4.299 uA, 3.966 uA and 3.715 uA at 0.25 V; 2.891 uA, 2.685 uA and 2.522 uA with the external reset high). The row (5 uA) is met at every corner. The 4.75 uA aim at fast and the 0.6 pC a spike are not: the pixel draws 0.80 pC a spike on the extracted array, and `spike_charge` stays in signoff/pending.
+- The firing latch's clear is still made before it breaks: `hold` is read by the chain's cut (`xfire_pc`) and by the clear (`xfire_nc`), whose thresholds are 0.9 V apart. A clear trigger that breaks the chain first was built and is recorded below with why it was not taken.
+- Delay 0.4882 us at slow (0.5 us row). Request low 567.1 ns to 654.4 ns at slow, 407.9 ns to 472.2 ns at ff, 1.62 V, 70 C, and 461.4 ns to 664.7 ns at the two passive crossings, with no pairing error.
+- Run: `signoff sim signoff/pucsunspike.toml supply --corner fast` (and tt, slow), `pixel --corner slow`, and `signoff sim signoff/crossings.toml pixel`.
+
+## Snapped clears of the firing latch, taken out
+
+- Failed: two pixels lifted `hold` to the supply once the clear had started, through a minimum pfet from `hold_top`. Gated by `spike`, the snap drew 4.706 uA at fast on the extracted array, but it cleared a half-set latch that had tripped the request latch first, and 37 of 90 mismatch samples gave pairing errors with the 10 pA runs capped at 1 us. Gated by an inverter of its own on `hold` (weak pfet at L 4 um), it drew 4.820 uA at fast, and `pixel_mc` with the 10 pA runs capped at 200 ns gave pairing errors in 6 of the first 13 samples at tt (4 to 8 each).
+- Cause, the pairing errors: in tt sample 1 of the second pixel, one accepted step of 19 ns at 1877.4 us took `busy` from 0 V to 1.57 V, `busy_n` to 0 V, `hold` from 0 V to 1.74 V and its inverter's output to 0 V, while `spike` went from 0.017 V to 0.001 V and `fired` stayed at 0 V. The solver found, within one step, the state after a whole firing and its clear: the snap gives `hold` a path from the supply that no starved device limits, so that state solves the step's equations. The same sample with the latch nodes saved gave the error again at a 200 ns cap and no error at 50 ns or 10 ns (requests at 932.9 us, 1894.9 us and 2856.9 us at 10 ns).
+- Cause, the supply: on the single-pixel bench, at ff, 1.8 V, 27 C, VTH 0.15 V, the second snap drew 727.0 fC a spike against 721.8 fC with the plain ramp, because its inverter, its feedback device and their nets cost as much as the crowbar they cut. The inverter's gates load `hold`, so the reset gate stayed high 250 ns against 158 ns and `pd` was pulled to -21 mV against -9 mV. The 1 nA rate of every mismatch sample at tt fell by 2% to 5% (99.18 kHz against 104.44 kHz in sample 1), and the lower rate was most of its lower supply.
+- Fix: the snap is taken out, and `hold` is a plain starved ramp, which keeps a starved device between the firing and its clear. The 10 pA runs of `pixel_mc` and `linearity` keep their 200 ns cap.
+- Run: `signoff sim signoff/pucsunspike.toml pixel_mc --corner tt --samples 30` on the tree with each pixel, copies of tt sample 1 with the latch nodes saved at caps of 200 ns, 50 ns and 10 ns, and the single-pixel charge bench above, outside the tree.
+
+## A clear trigger that breaks before it makes, not taken
+
+- Tried: `hold` drove only a precharged node, `clr_n`, through one nfet above a foot gated by `busy`; a feedback nfet completed its fall and an inverter lifted `clr`, which cut the chain at `xfire_pc`, and two inverters later `clr_d` cleared the latch at `xfire_nc`. The precharge was gated by `ramp_en`, so at the end of the request the foot was cut before the precharge turned on. In time bins of the chain's current, the 75 fC from 50 ns to 150 ns after the set fell below 1 fC.
+- Failed: the five new nets, as drawn by the layout script, carry 2.7 fF to 5.7 fF of wiring each, and the trigger's devices drew 100 fC a spike at ff, 1.8 V, 27 C, with `ramp_en` 17 fC more. The pixel drew 720 fC a spike on the single-pixel bench with the wiring of its own drawing, against 722 fC with the plain ramp; with `clr`'s pull-down cut during the request, so that the slow fall of `clr_n` meets no crowbar, 708 fC with the wiring of the former drawing. The reset was also shorter (the gate high 124 ns against 158 ns at ff).
+- With the trigger, the chain still conducted after the request, while `fire_n` was near 1 V: `spike` rose to 0.6 V at each re-arm, and the spike inverter drew 84 fC.
+- The trigger is not in the pixel. The crowbar it would cut is smaller than the wiring of the nets it needs in the present drawing, and the square redraw, with fixed tracks, is where it can be weighed again.
+- Run: the single-pixel charge bench above on copies of the tree with the trigger, drawn with `make layout` and extracted with `signoff extract signoff/pixel_array.toml pixel_array`, outside the tree.
+
+## Lifting fire_n at the reset, not taken
+
+- Tried: `xfire_lift`, a minimum pfet from the supply to `fire_n` gated by `reset_n`, so that the comparator's output is back at the supply once the reset starts instead of rising through the 20 nA pull-up for some 300 ns. The chain's charge after the request fell from 36 fC to 11 fC.
+- Failed: fed from the NOR's pull-up node, it pulled `fire_n` low through `xnor_ps` and `xnor_nr` while the external reset was high, and every pixel requested without a reset as the reset fell (4 pairing errors in each of 30 samples at tt). Fed from the supply, it drew 689 fC a spike on the single-pixel bench with the former drawing's wiring and 710 fC with its own, and on the extracted array 4.930 uA at fast against 4.901 uA and a delay of 0.5022 us at slow against 0.4882 us (the row is 0.5 us), because its drain and wiring load `fire_n`.
+- Run: `signoff sim signoff/pucsunspike.toml supply --corner fast` (and tt, slow), `pixel --corner slow` and `pixel_mc --corner tt,slow --samples 30` on a copy of the tree with the device, and the charge bench, outside the tree.
 
 ## Attempts on the pixel's charge that did not go in
 
-Each was metered on the schematic single pixel at ff, 1.8 V, 27 C unless stated. The request width there was 565 ns before any change.
+Each was metered on the schematic single pixel at ff, 1.8 V, 27 C unless stated, while the first snapped clear (gated by `spike`, note above) was being built. The request width there was 565 ns before any change.
 
 - The end inverter at L 1 um alone: its charge fell from 104 fC to 60 fC, but the request grew to 630 ns, because its gates load `timing`. Five sink fingers at L 1 um gave 542 ns and 51 fC; six at L 1.5 um gave 523 ns and 37 fC, which went in.
 - `xend_sw` at L 1 um or 2 um with a series nfet gated by the supply: 84 fC and 72 fC. The devices gated by `timing` set the crowbar, so these did little.
@@ -651,7 +695,9 @@ d_cosim cannot go back in time, and a run in which ngspice rejects a step after 
 
 ## Mismatch samples that flipped a latch within one step
 
-- Failed: with the snapped clear, `signoff sim signoff/pucsunspike.toml pixel_mc --corner tt,slow,fast --samples 30` gave pairing errors in 37 of the 90 samples (up to 6 in one run), a 10 pA rate of 3.5 MHz in one fast sample, and the 10 pA periods of others a reset twice in 0.2 us. The 1 nA runs were clean.
-- Cause: the 10 pA runs' 1 us step cap. In tt sample 19 one accepted step of 18 ns took `busy_n` from 1.8 V to 0 V and `hold` from 0 V to 1.78 V with `spike` and `fired` at 0 V at both ends, while `fire_n` crossed slowly near 1.26 V, so the request latch flipped with no input. The same sample with a 20 ns cap gave one reset and one request 4 ns apart, and with a 200 ns cap no pairing error in tt samples 1 and 19 and fast sample 9 (1127.9 Hz, 1173.5 Hz and 995.6 Hz). The 1 us cap had been checked on the pixel before the snapped clear (note "Step caps of the slow single-pixel runs").
-- Fix: the 10 pA runs of `pixel_mc` and `linearity` cap the step at 200 ns again.
-- Run: copies of the sample decks written by that command, with the latch nodes saved, outside the tree.
+- Failed: with the first snapped clear, `signoff sim signoff/pucsunspike.toml pixel_mc --corner tt,slow,fast --samples 30` gave pairing errors in 37 of the 90 samples (up to 6 in one run), a 10 pA rate of 3.5 MHz in one fast sample, and in others a reset twice in 0.2 us. The 1 nA runs were clean. In tt sample 19 one accepted step of 18 ns took `busy_n` from 1.8 V to 0 V and `hold` from 0 V to 1.78 V with `spike` and `fired` at 0 V at both ends, while `fire_n` crossed slowly near 1.26 V.
+- The 10 pA runs of `pixel_mc` and `linearity` were then capped at 200 ns instead of 1 us. The reruns that had shown a 200 ns cap clean (tt samples 1 and 19, fast sample 9) were made without the run folder's ngspice start-up file, so with other simulator settings than the deck that signoff runs, and they showed nothing. With the second snap and the 200 ns cap, tt gave pairing errors in 6 of its first 13 samples.
+- Cause: the snap, which let one step hold a whole firing and its clear (note "Snapped clears of the firing latch, taken out").
+- Fix: the snap is out. The 200 ns cap stays; a return to 1 us was not tried on this pixel.
+- Check: `signoff sim signoff/pucsunspike.toml pixel_mc --corner tt`, `--corner slow` and `--corner fast`, 30 samples each, gave no pairing error in any of the 90 samples, sigma_1n of 0.0207, 0.0206 and 0.0207, and a worst delay of 1.182 us (slow; from `pd` crossing VTH, so it carries each sample's comparator offset at the 1 nA slope, against 0.4882 us without mismatch).
+- Run: copies of the sample decks written by that command, with the latch nodes saved and the run folder's start-up file, outside the tree, then the check above.
