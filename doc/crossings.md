@@ -14,7 +14,7 @@ The pixel figures are from the extracted array, the bias figures from the bias c
 
 ## Results
 
-Every figure here is from the CI run of commit 4919e19 on a fresh clone (`signoff run signoff/crossings.toml`, which ended SIGNOFF PASS, and the rows with `at` of `signoff run signoff/pucsunspike.toml`).
+Every figure here is from the CI run of commit 882cce3 on a fresh clone (`signoff run signoff/crossings.toml`, which ended SIGNOFF PASS, and the rows with `at` of `signoff run signoff/pucsunspike.toml`).
 
 ### Pixel (`pixel` bench)
 
@@ -24,18 +24,18 @@ Pixel 5 is lit at 1 nA, pixel 10 at 100 pA and pixel 15 at 10 pA, each starting 
 |---|---|---|---|---|
 | pixel.rate_khz | kHz | 106.9 | 107.2 | 106.9 |
 | pixel.delay_us | us | 0.426 | 0.367 | 0.391 |
-| pixel.pd_reset_mv | mV | -15.2 | -10.4 | -4.5 |
-| pixel.req_low_ns, least and greatest | ns | 459.9 and 526.1 | 406.7 and 470.3 | 584.2 and 670.5 |
+| pixel.pd_reset_mv | mV | -15.0 | -10.3 | -4.6 |
+| pixel.req_low_ns, least and greatest | ns | 461.4 and 531.6 | 407.9 and 472.2 | 578.9 and 664.7 |
 | pixel.pairing_errors | | 0 | 0 | 0 |
 
-Both rows are met at every crossing. The longest request, 670.5 ns at fast, hot, passives slow, is above the 600 ns that the width is sized for, as is the slow corner's 649.4 ns (see signoff/pending). The bias core's diffusion resistor carries 12% less current there than the poly did, which lengthened it from 625.6 ns.
+Both rows are met at every crossing. The longest request, 664.7 ns at fast, hot, passives slow, is above the 600 ns that the width is sized for, as is the slow corner's 654.4 ns (see signoff/pending). The bias core's diffusion resistor carries 12% less current there than the poly did, which lengthened it from 625.6 ns.
 
 ### Bias (`startup` bench)
 
 | Figure | Unit | slow, cold, passives fast | fast, hot, passives slow |
 |---|---|---|---|
-| startup.iref_error_pct | % | 0.0111 | 0.0096 |
-| startup.tail_na | nA | 150.8 | 144.2 |
+| startup.iref_error_pct | % | 0.0225 | 0.0209 |
+| startup.tail_na | nA | 152.6 | 144.1 |
 
 The bias start-up at fast, hot, low supply was last run before the bias cell's units became W 2 um fingers and before its resistor became diffusion, and gave 0.0066% (`signoff sim signoff/pucsunspike.toml startup --corner fast --at vdd=1.62 --at temp=70`). It was not rerun.
 

@@ -9,7 +9,7 @@ These are engineering notes. Every figure says where it comes from:
 - model: the Verilog-A pixel (models/pixel.va) with parameters fitted at the same corner;
 - flow: the readout through the stock OpenROAD flow on sky130hd.
 
-Unless a line says otherwise, a figure is from the `signoff run` of CI on a fresh clone at commit 4919e19. The curves, the spike and the records of make targets outside CI say where they come from.
+Unless a line says otherwise, a figure is from the `signoff run` of CI on a fresh clone at commit 882cce3. The curves, the spike and the records of make targets outside CI say where they come from.
 
 ## Ports
 
@@ -55,31 +55,31 @@ The period at 1 nA and VTH 0.25 V is about 9.3 us: about 8.8 us of ramp, 0.4 us 
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| spike rate at 1 nA, VTH 0.25 V | 106.4 | 106.9 | 107.1 | kHz | extracted |
-| threshold crossing to request edge at 1 nA | 0.343 | 0.419 | 0.486 | us | extracted |
-| request low time at 1 nA, 100 pA and 10 pA | 467 | 526 to 612 | 649 | ns | extracted |
-| `pd` after reset | -12.9 | -9.2 | -6.4 | mV | extracted |
-| rate per unit current at 10 pA over 100 pA | 0.869 | 0.985 | 0.988 | | schematic |
-| rate per unit current at 1 nA over 100 pA | 0.943 | 0.946 | 0.962 | | schematic |
-| relative sigma of the 1 nA rate, 30 samples | 0.0190 | 0.0190 | 0.0190 | | schematic |
-| relative sigma of the 10 pA rate, 30 samples | 0.0205 | 0.0205 | 0.0315 | | schematic |
-| array supply, 16 pixels at 1 nA at scattered phases, 1.8 V, 27 C | 3.87 | 4.17 | 4.61 | uA | extracted |
-| the same at VTH 0.15 V | 4.41 | 4.79 | 5.26 | uA | extracted |
-| the same with the external reset high | 2.62 | 2.78 | 2.98 | uA | extracted |
-| bias current error after a 1 ms supply ramp | | 0.007 | 0.014 | % | schematic bias, extracted array |
-| model rate against transistors at 1 nA | 0.70 | 1.04 | 1.40 | % | model and schematic |
+| spike rate at 1 nA, VTH 0.25 V | 106.4 | 106.9 | 107.2 | kHz | extracted |
+| threshold crossing to request edge at 1 nA | 0.341 | 0.420 | 0.488 | us | extracted |
+| request low time at 1 nA, 100 pA and 10 pA | 467 | 528 to 608 | 654 | ns | extracted |
+| `pd` after reset | -12.8 | -9.2 | -6.3 | mV | extracted |
+| rate per unit current at 10 pA over 100 pA | 0.868 | 0.986 | 0.987 | | schematic |
+| rate per unit current at 1 nA over 100 pA | 0.941 | 0.946 | 0.962 | | schematic |
+| relative sigma of the 1 nA rate, 30 samples | 0.0206 | 0.0207 | 0.0207 | | schematic |
+| relative sigma of the 10 pA rate, 30 samples | 0.0222 | 0.0225 | 0.0368 | | schematic |
+| array supply, 16 pixels at 1 nA at scattered phases, 1.8 V, 27 C, VTH 0.15 V | 4.25 | 4.54 | 4.90 | uA | extracted |
+| the same at VTH 0.25 V | 3.72 | 3.97 | 4.30 | uA | extracted |
+| the same with the external reset high | 2.52 | 2.68 | 2.89 | uA | extracted |
+| bias current error after a 1 ms supply ramp | | 0.017 | 0.028 | % | schematic bias, extracted array |
+| model rate against transistors at 1 nA | 1.60 | 1.86 | 2.29 | % | model and schematic |
 | period jitter at 1 nA, estimate | 0.50 | 0.50 | 0.50 | % rms | schematic, .noise |
 | period jitter at 10 pA, estimate | 0.65 | 0.66 | 0.66 | % rms | schematic, .noise |
 | readout setup slack at 10 MHz, 5% derate | 9.370 | | 9.832 | ns | flow |
 | readout hold slack, 5% derate | 0.085 | | 0.114 | ns | flow |
 | sun spot centroid error over an 11-step path, largest and rms | | 0.230, 0.115 | | pixel | model, `make spot` |
 | highest photocurrent whose events are all reported | | 10 | | nA | model, `make resolve` |
-| pixel | | 89.7 x 37.7 | | um | layout |
-| array with its pull-ups | | 379.7 x 158.8 | | um | layout |
+| pixel | | 94.7 x 37.0 | | um | layout |
+| array with its pull-ups | | 399.7 x 156.0 | | um | layout |
 
 The min and max columns are over tt, slow and fast. The flow's two columns are its own corners, the ss library at 1.60 V and -40 C and the ff library at 1.95 V and 100 C, both outside the operating range. The jitter, spot and resolution rows are from make targets outside CI (below). They and the rate sweeps were made at fda0b09, before the bias core's resistor became n+ diffusion, and were not rerun since. The spike rate misses the specification's 120 kHz stretch aim at every corner.
 
-The supply is sized for 4.75 uA at fast and draws 4.61 uA. The request low time is sized for 300 ns to 600 ns and reaches 649 ns at the slow corner. It meets the specification's 250 ns to 1 us and stands as an open aim in signoff/pending after four recorded attempts. At ff, 1.62 V and 70 C the request low time is 406.7 ns to 470.3 ns (extracted), and at the two passive crossings it is 459.9 ns to 670.5 ns (doc/crossings.md, extracted).
+The supply row is judged at VTH 0.15 V, where every pixel fires most often. It was sized for 4.75 uA at fast and draws 4.90 uA, since each spike of the drawn pixel takes 0.80 pC against the 0.6 pC aimed at; the aim stands in signoff/pending (`spike_charge`). The request low time is sized for 300 ns to 600 ns and reaches 654 ns at the slow corner. It meets the specification's 250 ns to 1 us and stands as an open aim in signoff/pending after four recorded attempts. At ff, 1.62 V and 70 C the request low time is 407.9 ns to 472.2 ns (extracted), and at the two passive crossings it is 461.4 ns to 664.7 ns (doc/crossings.md, extracted).
 
 ## Curves
 
@@ -87,7 +87,7 @@ Rate against photocurrent at the three thresholds, from the model at tt, with sc
 
 ![rate against photocurrent](sweeps.png)
 
-One spike of pixel 5 in the extracted array at tt, 1 nA and VTH 0.25 V: `pd` (scaled by 4), the reset gate and the row line. The reset gate rises with the request edge, holds `pd` at ground, and falls from 90% to 10% of the supply over 110 ns through its starved sink, so that the reset channel's charge drains to ground. The row line rises at the pull-ups' constant current. Made by `make spike` (a `signoff sim` of the pixel bench at tt and plots/spike.py) at fda0b09, before the resistor change.
+One spike of pixel 5 in the extracted array at tt, 1 nA and VTH 0.25 V: `pd` (scaled by 4), the reset gate and the row line. The reset gate rises with the request edge, holds `pd` at ground, and falls from 90% to 10% of the supply over about 107 ns through its starved sink, so that the reset channel's charge drains to ground. The row line rises at the pull-ups' constant current. Made by `make spike` (a `signoff sim` of the pixel bench at tt and plots/spike.py) at 882cce3.
 
 ![one spike](spike.png)
 

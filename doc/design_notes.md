@@ -701,3 +701,23 @@ d_cosim cannot go back in time, and a run in which ngspice rejects a step after 
 - Fix: the snap is out. The 200 ns cap stays; a return to 1 us was not tried on this pixel.
 - Check: `signoff sim signoff/pucsunspike.toml pixel_mc --corner tt`, `--corner slow` and `--corner fast`, 30 samples each, gave no pairing error in any of the 90 samples, sigma_1n of 0.0207, 0.0206 and 0.0207, and a worst delay of 1.182 us (slow; from `pd` crossing VTH, so it carries each sample's comparator offset at the 1 nA slope, against 0.4882 us without mismatch).
 - Run: copies of the sample decks written by that command, with the latch nodes saved and the run folder's start-up file, outside the tree, then the check above.
+
+## CI time after the array decks' truncation tolerance
+
+`.ci/run` on a fresh clone of 882cce3 with an empty HOME passed in 15 min 23 s wall, with 5,845 s of user CPU, against 18 min 28 s and 6,892 s for 2805e3e on this host. Each time below is a run's span from its run folder's file times (each run is one single-threaded ngspice or tool process, with every core busy), least to greatest over the runs of a bench.
+
+| Bench | Runs | 882cce3 (s) | 2805e3e (s) |
+|---|---|---|---|
+| `array` | 3 | 352 to 369 | 710 to 731 |
+| `supply` | 3 | 283 to 320 | 418 to 461 |
+| `array_scan` | 3 | 158 to 187 | 323 to 337 |
+| crossings `pixel` | 2 | 259 | 311 |
+| `pixel_array_rate` | 3 | 88 to 247 | |
+| `pixel` | 4 | 111 to 152 | |
+| `readout_flow` | 1 | 141 | 222 |
+| `powerup` | 3 | 84 to 123 | |
+| `pixel_mc` | 90 | 23 at most, 1,692 in all | |
+| `linearity`, `startup`, `model` | 3 each | 26 at most | |
+
+- No run took over 10 minutes, so `ci_time` is no longer in signoff/pending. The `array` runs gained most from `xtrtol=7` (note "Truncation tolerance of the co-simulated decks"). The same `array` deck took 627 s at tt earlier on this host beside other work, so the margin to the 600 s aim depends on the host's load.
+- Run: the CI run above; the 2805e3e figures are those of the review of that tree.
