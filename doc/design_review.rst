@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, and again later from the specification alone. The first cut was reviewed on its landed tree with runs and waveforms, and the revised plan once more by reading. The drawn array was reviewed on its landed tree by a CI run on a fresh clone, decks run on that tree and a reading of its netlists, benches and layout script, which gave the next eight rows, two of them open. The tree with the model and the datasheet was reviewed by a CI run on a fresh clone, and the revised plan by reading and hand calculation, which gave the last four rows. Each finding below was recomputed, the plan was fixed, and the fix is in the circuit or the logic. The last column names the bench or test of this tree that covers the case. Where the covering part is not built yet, the case stands in ``signoff/pending``.
+The plan was reviewed before any design work by reading and hand calculation, and again later from the specification alone. The first cut was reviewed on its landed tree with runs and waveforms, and the revised plan once more by reading. The drawn array was reviewed on its landed tree by a CI run on a fresh clone, decks run on that tree and a reading of its netlists, benches and layout script, which gave the next eight rows, two of them open. The tree with the model and the datasheet was reviewed by a CI run on a fresh clone, and the revised plan by reading and hand calculation, which gave the four rows before the last. A reading of the landed documents against the ``powerup`` run and the benches' line loads gave the last row. Each finding below was recomputed, the plan was fixed, and the fix is in the circuit, the logic or the documents. The last column names the bench or test of this tree that covers the case. Where the covering part is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +131,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - low (plan)
      - The deck judges VTH 0.15 V, which draws most, and prints 0.25 V. 0.35 V draws least and is not run in CI.
      - the supply bench's run time in the CI record
+   * - The documents omitted that request lines stay low until the bias is up, and the line load behind the request low time.
+     - low
+     - Both are stated, with when to release ``rst_n``.
+     - ``powerup.bias_up_us`` and the array decks' 7 fF line loads

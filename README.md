@@ -24,7 +24,7 @@ The pixel array is the extracted layout in every bench that instantiates it (`pi
 |---|---|---|---|---|
 | spike rate at 1 nA, VTH 0.25 V (kHz, extracted) | at least 90 | 106.9 | 106.4 | 107.2 |
 | threshold crossing to request edge (us, extracted) | at most 0.5 | 0.420 | 0.488 | 0.341 |
-| request low time at 1 nA, 100 pA and 10 pA (ns, extracted) | 250 to 1000 | 528 to 608 | 567 to 654 | 467 to 553 |
+| request low time at 1 nA, 100 pA and 10 pA, 7 fF a line beyond the array (ns, extracted) | 250 to 1000 | 528 to 608 | 567 to 654 | 467 to 553 |
 | resets without one request, or requests without a reset (extracted) | 0 | 0 | 0 | 0 |
 | `pd` after reset (mV, extracted) | budget -60 | -9.2 | -12.8 | -6.3 |
 | rate per unit current at 10 pA over 100 pA | 0.8 to 1.2 | 0.986 | 0.987 | 0.868 |
@@ -35,7 +35,7 @@ The pixel array is the extracted layout in every bench that instantiates it (`pi
 | array supply at 1.8 V, 27 C, pixels lit at scattered phases, VTH 0.15 V (uA, extracted) | at most 5 | 4.54 | 4.25 | 4.90 |
 | the same at VTH 0.25 V (uA, extracted, printed only) | | 3.97 | 3.72 | 4.30 |
 | the same with the external reset high (uA, extracted, printed only) | | 2.68 | 2.52 | 2.89 |
-| dark lines active after power-up with reset low (extracted) | 0 | 0 | 0 | 0 |
+| dark lines active from 1 us after the bias is up, 20 us ramp, reset low (extracted) | 0 | 0 | 0 | 0 |
 | spot run errors, 500 cycles (extracted) | 0 | 0 | 0 | 0 |
 | scan run errors, every pixel in turn (extracted) | 0 | 0 | 0 | 0 |
 | bias current error after a 1 ms ramp (%) | at most 5 | 0.017 | 0.028 | 0.017 |

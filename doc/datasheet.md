@@ -19,14 +19,14 @@ Unless a line says otherwise, a figure is from the `signoff run` of CI on a fres
 | `vth` | analog in | firing threshold on `pd`, 0.15 V to 0.35 V, from a source of about 10 kohm |
 | `reset` | in | external reset, active high, holds every `pd` at ground and the pixels silent |
 | `pd0` to `pd15` | analog | photodiode anodes, pixel (r, c) on `pd{4r+c}` |
-| `row_n0` to `row_n3`, `col_n0` to `col_n3` | out, open drain with on-chip pull-ups | request lines, low while a pixel of that row or column requests |
+| `row_n0` to `row_n3`, `col_n0` to `col_n3` | out, open drain with on-chip pull-ups | request lines, low while a pixel of that row or column requests. The request low time below holds with 7 fF on each line beyond the array (the readout's input and its route) and grows with that load, because the pull-ups charge the line at a constant current |
 
 The readout (rtl/readout.sv) is synthesised logic beside the array:
 
 | Port | Direction | Description |
 |---|---|---|
 | `clk` | in | 10 MHz |
-| `rst_n` | in | asynchronous reset, released through a two-flop synchroniser |
+| `rst_n` | in | asynchronous reset, released through a two-flop synchroniser. Every request line is low from power-up until the bias is up (up to 11.5 us after the end of a 20 us ramp at slow, in the `powerup` run), so `rst_n` is held low until then. A readout released earlier counts those lines as collisions |
 | `row_n[3:0]`, `col_n[3:0]` | in | the request lines |
 | `event_valid` | out | high for one clock with each address |
 | `event_addr[3:0]` | out | `{row[1:0], col[1:0]}` of the pixel that requested alone |
@@ -57,7 +57,7 @@ The period at 1 nA and VTH 0.25 V is about 9.3 us: about 8.8 us of ramp, 0.4 us 
 |---|---|---|---|---|---|
 | spike rate at 1 nA, VTH 0.25 V | 106.4 | 106.9 | 107.2 | kHz | extracted |
 | threshold crossing to request edge at 1 nA | 0.341 | 0.420 | 0.488 | us | extracted |
-| request low time at 1 nA, 100 pA and 10 pA | 467 | 528 to 608 | 654 | ns | extracted |
+| request low time at 1 nA, 100 pA and 10 pA, 7 fF a line beyond the array | 467 | 528 to 608 | 654 | ns | extracted |
 | `pd` after reset | -12.8 | -9.2 | -6.3 | mV | extracted |
 | rate per unit current at 10 pA over 100 pA | 0.868 | 0.986 | 0.987 | | schematic |
 | rate per unit current at 1 nA over 100 pA | 0.941 | 0.946 | 0.962 | | schematic |
