@@ -133,5 +133,5 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - the supply bench's run time in the CI record
    * - The documents omitted that request lines stay low until the bias is up, and the line load behind the request low time.
      - low
-     - Both are stated, with when to release ``rst_n``.
-     - ``powerup.bias_up_us`` and the array decks' 7 fF line loads
+     - Both stated, with when to release ``rst_n``.
+     - ``powerup.bias_up_us``, printed only, and the decks' 7 fF line loads

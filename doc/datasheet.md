@@ -26,7 +26,7 @@ The readout (rtl/readout.sv) is synthesised logic beside the array:
 | Port | Direction | Description |
 |---|---|---|
 | `clk` | in | 10 MHz |
-| `rst_n` | in | asynchronous reset, released through a two-flop synchroniser. Every request line is low from power-up until the bias is up (up to 11.5 us after the end of a 20 us ramp at slow, in the `powerup` run), so `rst_n` is held low until then. A readout released earlier counts those lines as collisions |
+| `rst_n` | in | asynchronous reset, released through a two-flop synchroniser. Every request line is low from power-up until the bias is up (up to 11.5 us after the end of a 20 us ramp at slow, extracted, in the `powerup` run), so `rst_n` must be held low until then. A readout released earlier counts those lines as collisions |
 | `row_n[3:0]`, `col_n[3:0]` | in | the request lines |
 | `event_valid` | out | high for one clock with each address |
 | `event_addr[3:0]` | out | `{row[1:0], col[1:0]}` of the pixel that requested alone |
